@@ -1,0 +1,35 @@
+# ------------------------------------------------------------------
+# build.py      klayout -zz entry that writes primitive GDS files
+# ------------------------------------------------------------------
+# klayout -zz -r aloft_cells/build.py -rd jobs=JSON
+# JSON holds a list of {"cell", "out", "params", "name"}.
+
+import json
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from aloft_cells.generate import generate  # noqa: E402
+from aloft_cells.params import ParameterError  # noqa: E402
+from aloft_cells.kit import KitError  # noqa: E402
+
+
+def main(text):
+    try:
+        jobs = json.loads(text)
+    except json.JSONDecodeError as error:
+        print(f"error: jobs: {error}", file=sys.stderr)
+        return 2
+    failed = 0
+    for job in jobs if isinstance(jobs, list) else [jobs]:
+        try:
+            generate(job["cell"], job["out"], job.get("params"), job.get("name"))
+            print(f"wrote {job['out']}")
+        except (ParameterError, KitError, KeyError, TypeError) as error:
+            print(f"error: {job.get('cell', '?')}: {error}", file=sys.stderr)
+            failed += 1
+    return 1 if failed else 0
+
+
+sys.exit(main(globals().get("jobs", "")))

@@ -1,0 +1,58 @@
+# ------------------------------------------------------------------
+# patterns.py   common-centroid placement patterns
+# ------------------------------------------------------------------
+
+from ..params import ParameterError, count, even
+
+SWAP = {"A": "B", "B": "A"}
+
+
+def abba(length, first="A"):
+    """A B B A A B B A ... of the given length, starting with 'first'."""
+    other = SWAP[first]
+    return "".join((first, other, other, first)[k % 4] for k in range(length))
+
+
+def pair_rows(units, rows):
+    """Rows of A and B, top row first, for a pair with 'units' per side.
+
+    The top half alternates A B B A and B A A B.  The bottom half is the
+    top half turned by 180 degrees with A and B exchanged, so the B group
+    is the A group turned about the array centre.  One row is a plain
+    A B B A row.
+    """
+    units = count("units", units)
+    rows = count("rows", rows)
+    if rows > 1 and rows % 2:
+        raise ParameterError("rows", f"{rows} is odd; rows other than one come in pairs about the centre")
+    if (2 * units) % rows:
+        raise ParameterError("rows", f"{2 * units} units do not fill {rows} equal rows")
+    length = even("units per row", 2 * units // rows)
+    half = max(rows // 2, 1)
+    if length % 4 and half % 2:
+        raise ParameterError("rows", f"{rows} rows of {length} units are not common-centroid; "
+                             "the row length must be a multiple of 4, or the rows per half even")
+    top = [abba(length, "A" if r % 2 == 0 else "B") for r in range(half)]
+    if rows == 1:
+        return top
+    bottom = ["".join(SWAP[unit] for unit in reversed(row)) for row in reversed(top)]
+    return top + bottom
+
+
+def allowed_rows(units):
+    found = []
+    for rows in range(1, 2 * units + 1):
+        try:
+            pair_rows(units, rows)
+        except ParameterError:
+            continue
+        found.append(rows)
+    return found
+
+
+def centroid(rows, letter):
+    """Centroid (column, row) of one letter in a pattern, in slot units."""
+    places = [(c, r) for r, row in enumerate(rows) for c, unit in enumerate(row) if unit == letter]
+    if not places:
+        raise ValueError(f"no unit {letter} in the pattern")
+    return (sum(c for c, _ in places) / len(places), sum(r for _, r in places) / len(places))

@@ -1,0 +1,218 @@
+# ------------------------------------------------------------------
+# hbt_pair_abba.py   common-centroid npn13G2 pair
+# ------------------------------------------------------------------
+
+import dataclasses
+from typing import Optional
+
+import klayout.db as db
+
+from .. import kit, params
+from ..layout import pcells
+from ..layout import ring as rings
+from ..layout.draw import Canvas, snap
+from ..layout.patterns import pair_rows, allowed_rows
+
+PORTS = ("c1", "c2", "b1", "b2", "e1", "e2", "vss", "vdd")
+
+# ------------------------------------------------------------------
+# Wiring plan in nm, relative to the unit's slot centre
+# ------------------------------------------------------------------
+
+STUB = 300          # half width of the collector, base and emitter stubs
+TRACK = 600         # collector and base tracks, Metal3
+TRACK_GAP = 300
+TRACK_OFFSET = 400  # first track from its strip
+E_TRACK = 500       # emitter tracks, Metal4
+TRUNK = 1000        # vertical trunks, Metal2
+TRUNK_PITCH = 1500
+TRUNK_MARGIN = 500
+RING_CLEARANCE = 500
+BAR = 300           # dummy Metal1 bar that shorts C, B and E
+BAR_GAP = 180
+
+
+@dataclasses.dataclass(frozen=True)
+class Params:
+    units: int = 8
+    nx: int = 2
+    rows: Optional[int] = None
+    ring: rings.RingSizes = rings.RingSizes()
+    kit: str = kit.KIT
+
+    def check(self):
+        params.kit_name(self.kit)
+        params.count("units", self.units)
+        params.emitters("nx", self.nx)
+        self.ring.check()
+        pair_rows(self.units, self.chosen_rows())
+        return self
+
+    def chosen_rows(self, slot=(8550, 7110)):
+        """The rows given, or the squarest allowed array with at least four units a row."""
+        if self.rows is not None:
+            return params.count("rows", self.rows)
+        width, height = slot
+        choices = allowed_rows(self.units)
+        choices = [rows for rows in choices if 2 * self.units // rows >= 4] or choices
+
+        def squareness(rows):
+            across = (2 * self.units // rows + 2) * width
+            return max(across, rows * height) / min(across, rows * height)
+
+        return min(choices, key=lambda rows: (squareness(rows), rows))
+
+
+@dataclasses.dataclass
+class Unit:
+    """The npn13G2 PCell and its pins, relative to its bounding-box centre."""
+
+    cell: db.Cell
+    width: int
+    height: int
+    centre: db.Point
+    collector: db.Box
+    base: db.Box
+    emitter: db.Box
+
+    @classmethod
+    def read(cls, cell):
+        box = cell.bbox()
+        centre = box.center()
+        shift = db.Trans(-centre.x, -centre.y)
+        metal1 = sorted((item.transformed(shift) for item in pcells.shapes_on(cell, kit.METAL1)), key=lambda b: b.center().y)
+        plates = [item.transformed(shift) for item in pcells.shapes_on(cell, kit.METAL2)]
+        if len(metal1) < 3 or len(plates) != 1:
+            raise kit.KitError("npn13G2 is not drawn as expected: no collector, base or emitter plate found")
+        return cls(cell, box.width(), box.height(), centre, metal1[-1], metal1[0], plates[0])
+
+
+class Pair:
+    def __init__(self, layout, p: Params):
+        self.layout = layout
+        self.p = p
+        self.unit = Unit.read(pcells.npn(layout, p.nx))
+        self.rows = pair_rows(p.units, p.chosen_rows((self.unit.width, self.unit.height)))
+        self.length = len(self.rows[0])
+        w, h = self.unit.width, self.unit.height
+        self.x_left = -(self.length + 2) * w // 2
+        self.x_right = -self.x_left
+        self.y_top = len(self.rows) * h // 2
+        collector, base = self.unit.collector, self.unit.base
+        near_c = collector.top + TRACK_OFFSET
+        near_b = base.bottom - TRACK_OFFSET
+        self.c_tracks = {1: (near_c, near_c + TRACK), 2: (near_c + TRACK + TRACK_GAP, near_c + 2 * TRACK + TRACK_GAP)}
+        self.b_tracks = {1: (near_b - TRACK, near_b), 2: (near_b - 2 * TRACK - TRACK_GAP, near_b - TRACK - TRACK_GAP)}
+        plate = self.unit.emitter
+        self.e_tracks = {1: (plate.top - 25 - E_TRACK, plate.top - 25), 2: (plate.bottom + 50, plate.bottom + 50 + E_TRACK)}
+        if self.c_tracks[2][1] > h // 2 - 150 or self.b_tracks[2][0] < -h // 2 + 150:
+            raise kit.KitError("the npn13G2 slot has no room for two tracks above and below")
+
+    # ------------------------------------------------------------------
+    # Positions
+    # ------------------------------------------------------------------
+
+    def column_x(self, column):
+        return self.x_left + column * self.unit.width + self.unit.width // 2
+
+    def row_y(self, row):
+        return self.y_top - row * self.unit.height - self.unit.height // 2
+
+    def trunk(self, net, kind):
+        """x range of a trunk: net 1 on the left, net 2 on the right, emitter nearest the array."""
+        order = {"e": 0, "c": 1, "b": 2}[kind]
+        inner = self.x_left - TRUNK_MARGIN - order * TRUNK_PITCH
+        span = (inner - TRUNK, inner)
+        return span if net == 1 else (-span[1], -span[0])
+
+    @property
+    def inner_box(self):
+        outer = self.trunk(1, "b")[0] - RING_CLEARANCE
+        return db.Box(outer, -self.y_top - RING_CLEARANCE, -outer, self.y_top + RING_CLEARANCE)
+
+    # ------------------------------------------------------------------
+    # Drawing
+    # ------------------------------------------------------------------
+
+    def draw(self, top):
+        canvas = Canvas(top)
+        half = self.rows if len(self.rows) == 1 else self.rows[: len(self.rows) // 2]
+        for r, pattern in enumerate(half):
+            self.draw_row(canvas, pattern, self.row_y(r), {"A": 1, "B": 2})
+            if len(self.rows) > 1:
+                self.draw_row(canvas.moved(db.Trans(db.Trans.R180)), pattern, self.row_y(r), {"A": 2, "B": 1})
+        self.draw_trunks(canvas)
+        found = rings.draw(canvas, self.inner_box, self.p.ring)
+        rings.label(canvas, found)
+        group = db.Box(self.x_left + self.unit.width, -self.y_top, self.x_right - self.unit.width, self.y_top)
+        canvas.box(kit.MATCHED_GROUP, group.left, group.bottom, group.right, group.top)
+        return found
+
+    def draw_row(self, canvas, pattern, y, nets):
+        unit = self.unit
+        place = db.Trans(-unit.centre.x, -unit.centre.y)
+        columns = len(pattern) + 2
+        for column in range(columns):
+            x = self.column_x(column)
+            slot = canvas.moved(db.Trans(x, y))
+            slot.place(unit.cell, place)
+            if column in (0, columns - 1):
+                self.draw_dummy(slot, -1 if column == 0 else 1, x)
+            else:
+                self.draw_unit(slot, nets[pattern[column - 1]])
+        for net in (1, 2):
+            self.draw_tracks(canvas.moved(db.Trans(0, y)), net)
+
+    def draw_unit(self, slot, net):
+        c, b = self.unit.collector, self.unit.base
+        low, high = self.c_tracks[net]
+        slot.via(1, 2, -STUB, c.bottom, STUB, c.top)
+        slot.box(kit.METAL2, -STUB, c.bottom, STUB, high)
+        slot.via(2, 3, -STUB, low, STUB, high)
+        low, high = self.b_tracks[net]
+        slot.via(1, 2, -STUB, b.bottom, STUB, b.top)
+        slot.box(kit.METAL2, -STUB, low, STUB, b.top)
+        slot.via(2, 3, -STUB, low, STUB, high)
+        low, high = self.e_tracks[net]
+        slot.via(2, 4, -STUB, low, STUB, high)
+
+    def draw_dummy(self, slot, side, x):
+        """Collector, base and emitter on a bar at the outer side, strapped to the p+ ring."""
+        c, b, e = self.unit.collector, self.unit.base, self.unit.emitter
+        inner = max(c.right, b.right, e.right) + BAR_GAP
+        outer = inner + BAR
+        middle = snap((e.bottom + e.top) / 2)
+        ring_x = self.inner_box.left if side < 0 else self.inner_box.right
+        slot.box(kit.METAL1, side * inner, b.bottom, side * outer, c.top)
+        slot.box(kit.METAL1, side * (c.right - STUB), c.bottom, side * outer, c.top)
+        slot.box(kit.METAL1, side * (b.right - STUB), b.bottom, side * outer, b.top)
+        slot.box(kit.METAL2, side * (e.right - STUB), middle - 250, side * outer, middle + 250)
+        slot.via(1, 2, side * inner, middle - 250, side * outer, middle + 250, endcap="y")
+        slot.box(kit.METAL1, side * inner, middle - 400, ring_x - x + side * 10, middle + 400)
+
+    def draw_tracks(self, row, net):
+        """Collector, base and emitter tracks of one net along a row, joined to the net's trunks."""
+        far = self.x_right - self.unit.width if net == 1 else self.x_left + self.unit.width
+        for kind, tracks, metal in (("c", self.c_tracks, 3), ("b", self.b_tracks, 3), ("e", self.e_tracks, 4)):
+            low, high = tracks[net]
+            trunk = self.trunk(net, kind)
+            start = trunk[0] if net == 1 else trunk[1]
+            row.box(kit.METALS[metal], start, low, far, high)
+            row.via(2, metal, trunk[0], low, trunk[1], high)
+
+    def draw_trunks(self, canvas):
+        for net in (1, 2):
+            for kind in ("e", "c", "b"):
+                x1, x2 = self.trunk(net, kind)
+                bottom, top = -self.y_top + TRUNK_MARGIN, self.y_top - TRUNK_MARGIN
+                canvas.box(kit.METAL2, x1, bottom, x2, top)
+                name = f"{kind}{net}"
+                canvas.box((kit.METAL2[0], kit.PIN), x1, -500, x2, 500)
+                canvas.label(2, name, (x1 + x2) // 2, 0)
+
+
+def build(layout, p: Params, name="hbt_pair_abba"):
+    p.check()
+    top = layout.create_cell(name)
+    Pair(layout, p).draw(top)
+    return top

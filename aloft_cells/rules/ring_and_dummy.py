@@ -1,0 +1,186 @@
+# ------------------------------------------------------------------
+# ring_and_dummy.py   guard-ring and end-dummy rule for matched groups
+# ------------------------------------------------------------------
+
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import kit
+
+# Device bodies that make up matched rows, one merged shape each
+BODIES = {
+    "npn13G2": [kit.TRANS],
+}
+SAME_SIZE_NM = 10
+
+
+class RuleError(RuntimeError):
+    """The rule could not judge the layout."""
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise RuleError(f"{path}: no such GDS file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise RuleError(f"{path}: unreadable: {str(error).splitlines()[0]}") from None
+    return layout
+
+
+def top_cell(layout, name=None):
+    if name:
+        cell = layout.cell(name)
+        if cell is None:
+            raise RuleError(f"no cell {name}")
+        return cell
+    tops = list(layout.top_cells())
+    if len(tops) != 1:
+        raise RuleError(f"{len(tops)} top cells; name one")
+    return tops[0]
+
+
+def region(cell, spec):
+    layout = cell.layout()
+    index = layout.find_layer(*spec)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def bodies(cell):
+    """[(kind, box)] of every device body in the cell."""
+    found = []
+    for kind, layers in BODIES.items():
+        merged = db.Region()
+        for spec in layers:
+            merged += region(cell, spec)
+        found += [(kind, polygon.bbox()) for polygon in merged.merged().each()]
+    return found
+
+
+def rows_of(units):
+    """Units grouped into rows by centre height; a row holds units that overlap in y."""
+    rows = []
+    for kind, box in sorted(units, key=lambda item: item[1].center().y):
+        if rows and box.bottom < rows[-1][-1][1].top and box.center().y - rows[-1][0][1].center().y < box.height():
+            rows[-1].append((kind, box))
+        else:
+            rows.append([(kind, box)])
+    return [sorted(row, key=lambda item: item[1].left) for row in rows]
+
+
+def _alike(a, b):
+    return abs(a.width() - b.width()) <= SAME_SIZE_NM and abs(a.height() - b.height()) <= SAME_SIZE_NM
+
+
+def end_dummies(row, others):
+    """Findings for the ends of one row: an alike device just beyond each end, outside the group."""
+    boxes = [box for _, box in row]
+    kind = row[0][0]
+    gaps = [b.left - a.right for a, b in zip(boxes, boxes[1:])]
+    reach = max(gaps) if gaps else boxes[0].width()
+    y = boxes[0].center().y
+    findings = []
+    for side, end in (("left", boxes[0]), ("right", boxes[-1])):
+        def beyond(box):
+            gap = end.left - box.right if side == "left" else box.left - end.right
+            return 0 <= gap <= reach + SAME_SIZE_NM
+
+        near = [box for other_kind, box in others if other_kind == kind and _alike(box, end)
+                and box.bottom < end.top and box.top > end.bottom and beyond(box)]
+        if not near:
+            findings.append(f"the row of {kind} at y = {y / 1000:g} um has no dummy at its {side} end")
+    return findings
+
+
+def ring_around(cell, area):
+    """Findings for the p+ substrate ring that must enclose the area."""
+    tie = ((region(cell, kit.ACTIV) & region(cell, kit.PSD)) - region(cell, kit.NWELL)).merged()
+    outline = db.Region(area)
+    closed = []
+    for polygon in tie.each():
+        holes = (db.Region(db.Polygon(list(polygon.each_point_hole(k)))) for k in range(polygon.holes()))
+        if any((outline - hole).is_empty() for hole in holes):
+            closed.append(polygon)
+    if not closed:
+        return ["the p+ ring around the group has a gap" if _surrounds(tie, area) else "the group has no p+ ring around it"]
+    contacts = region(cell, kit.CONT)
+    if not any(contacts.interacting(db.Region(polygon)).count() for polygon in closed):
+        return ["the p+ ring around the group carries no contact"]
+    return []
+
+
+def _surrounds(tie, area):
+    """p+ lies on all four sides of the area, but closes no ring."""
+    centre = area.center()
+    far = 10 ** 7
+    probes = [db.Box(centre.x, centre.y, far, centre.y + 1), db.Box(-far, centre.y, centre.x, centre.y + 1),
+              db.Box(centre.x, centre.y, centre.x + 1, far), db.Box(centre.x, -far, centre.x + 1, centre.y)]
+    return all(not (tie & db.Region(probe)).is_empty() for probe in probes)
+
+
+def check_cell(cell):
+    """Findings for every matched group of a cell; an empty list passes."""
+    markers = region(cell, kit.MATCHED_GROUP)
+    if markers.is_empty():
+        raise RuleError(f"{cell.name} has no matched-group marker on {kit.MATCHED_GROUP[0]}/{kit.MATCHED_GROUP[1]}")
+    devices = bodies(cell)
+    findings = []
+    for n, marker in enumerate(markers.each()):
+        inside = db.Region(marker)
+        units = [(kind, box) for kind, box in devices if inside.interacting(db.Region(box)).count() and
+                 (db.Region(box) - inside).is_empty()]
+        others = [(kind, box) for kind, box in devices if (kind, box) not in units]
+        where = f"group {n + 1} at {marker.bbox().center().to_dtype(kit.DBU)}"
+        if not units:
+            findings.append(f"{where}: no matched device inside the marker")
+            continue
+        rows = rows_of(units)
+        extent = db.Box()
+        for row in rows:
+            for finding in end_dummies(row, others):
+                findings.append(f"{where}: {finding}")
+            extent += sum((box for _, box in row), db.Box())
+        for kind, box in others:
+            if box.bottom < extent.top and box.top > extent.bottom and \
+                    min(abs(box.right - extent.left), abs(box.left - extent.right)) <= box.width():
+                extent += box
+        findings += [f"{where}: {finding}" for finding in ring_around(cell, extent)]
+    return findings
+
+
+def check(path, name=None):
+    layout = read(path)
+    return check_cell(top_cell(layout, name))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Guard-ring and end-dummy rule for matched device groups.")
+    parser.add_argument("gds", nargs="+")
+    parser.add_argument("--cell", help="top cell, when a file holds several")
+    args = parser.parse_args(argv)
+    failed = False
+    for path in args.gds:
+        try:
+            findings = check(path, args.cell)
+        except RuleError as error:
+            print(f"ERROR {path}: {error}")
+            failed = True
+            continue
+        for finding in findings:
+            print(f"FAIL  {path}: {finding}")
+        if findings:
+            failed = True
+        else:
+            print(f"PASS  {path}: every matched group has a closed p+ ring and a dummy at each row end")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
