@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # build.py      klayout -zz entry that writes primitive GDS files
 # ------------------------------------------------------------------
+# klayout -zz -r aloft_cells/build.py -rd library=FOLDER
 # klayout -zz -r aloft_cells/build.py -rd jobs=JSON
 # JSON holds a list of {"cell", "out", "params", "name"}.
 
@@ -13,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from aloft_cells.generate import generate  # noqa: E402
 from aloft_cells.params import ParameterError  # noqa: E402
 from aloft_cells.kit import KitError  # noqa: E402
+from aloft_cells.library import jobs as library_jobs  # noqa: E402
 
 
 def main(text):
@@ -32,4 +34,6 @@ def main(text):
     return 1 if failed else 0
 
 
+if "library" in globals():
+    sys.exit(main(json.dumps(library_jobs(globals()["library"]))))
 sys.exit(main(globals().get("jobs", "")))

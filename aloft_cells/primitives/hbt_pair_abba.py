@@ -142,11 +142,9 @@ class Pair:
             if len(self.rows) > 1:
                 self.draw_row(canvas.moved(db.Trans(db.Trans.R180)), pattern, self.row_y(r), {"A": 2, "B": 1})
         self.draw_trunks(canvas)
-        found = rings.draw(canvas, self.inner_box, self.p.ring)
-        rings.label(canvas, found)
+        rings.label(canvas, rings.draw(canvas, self.inner_box, self.p.ring))
         group = db.Box(self.x_left + self.unit.width, -self.y_top, self.x_right - self.unit.width, self.y_top)
         canvas.box(kit.MATCHED_GROUP, group.left, group.bottom, group.right, group.top)
-        return found
 
     def draw_row(self, canvas, pattern, y, nets):
         unit = self.unit

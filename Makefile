@@ -1,0 +1,50 @@
+# ------------------------------------------------------------------
+# Makefile      build, check and sign off aloft-cells
+# ------------------------------------------------------------------
+
+PYTHON  ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,$(PYTHON_EXE))
+KLAYOUT ?= klayout
+SIGNOFF ?= signoff
+
+export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export PYTHONPYCACHEPREFIX = $(CURDIR)/build/pycache
+
+GDS      = build/gds
+SOURCES  = $(shell find aloft_cells -name '*.py')
+CELLS    = $(shell $(PYTHON) -c 'from aloft_cells.library import CELLS; print(*CELLS)')
+MATCHED  = $(shell $(PYTHON) -c 'from aloft_cells.library import MATCHED; print(*MATCHED)')
+
+.PHONY: layout netlists test check-rings lvs-kit signoff clean
+
+# ------------------------------------------------------------------
+# Layout and netlists
+# ------------------------------------------------------------------
+
+layout: $(GDS)/.built
+
+$(GDS)/.built: $(SOURCES)
+	@mkdir -p $(GDS)
+	$(KLAYOUT) -zz -r aloft_cells/build.py -rd library=$(GDS)
+	@touch $@
+
+netlists: layout
+	$(SIGNOFF) extract signoff/primitives.toml
+
+# ------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check-rings: layout
+	$(PYTHON) -m aloft_cells.rules.ring_and_dummy $(MATCHED:%=$(GDS)/%.gds)
+
+lvs-kit: layout
+	$(PYTHON) -m aloft_cells.lvs_kit $(CELLS)
+
+signoff: layout
+	$(SIGNOFF) run signoff/primitives.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,16 @@
+# ------------------------------------------------------------------
+# library.py    the library cells and the parameters they are built with
+# ------------------------------------------------------------------
+
+CELLS = {
+    "hbt_pair_abba": ("hbt_pair_abba", {}),
+    "guard_ring":    ("guard_ring", {}),
+}
+
+# cells that carry matched-group markers, judged by the ring and dummy rule
+MATCHED = ("hbt_pair_abba",)
+
+
+def jobs(folder):
+    return [{"cell": generator, "params": given, "name": name, "out": f"{folder}/{name}.gds"}
+            for name, (generator, given) in CELLS.items()]
