@@ -137,16 +137,19 @@ class Pair:
     def draw(self, top):
         canvas = Canvas(top)
         half = self.rows if len(self.rows) == 1 else self.rows[: len(self.rows) // 2]
+        # The bottom half is the top half turned about the centre.  Turning
+        # moves each local net 1 onto the right-hand trunks, which are net 2,
+        # so the groups exchange without renaming anything.
         for r, pattern in enumerate(half):
-            self.draw_row(canvas, pattern, self.row_y(r), {"A": 1, "B": 2})
+            self.draw_row(canvas, pattern, self.row_y(r))
             if len(self.rows) > 1:
-                self.draw_row(canvas.moved(db.Trans(db.Trans.R180)), pattern, self.row_y(r), {"A": 2, "B": 1})
+                self.draw_row(canvas.moved(db.Trans(db.Trans.R180)), pattern, self.row_y(r))
         self.draw_trunks(canvas)
         rings.label(canvas, rings.draw(canvas, self.inner_box, self.p.ring))
         group = db.Box(self.x_left + self.unit.width, -self.y_top, self.x_right - self.unit.width, self.y_top)
         canvas.box(kit.MATCHED_GROUP, group.left, group.bottom, group.right, group.top)
 
-    def draw_row(self, canvas, pattern, y, nets):
+    def draw_row(self, canvas, pattern, y):
         unit = self.unit
         place = db.Trans(-unit.centre.x, -unit.centre.y)
         columns = len(pattern) + 2
@@ -157,7 +160,7 @@ class Pair:
             if column in (0, columns - 1):
                 self.draw_dummy(slot, -1 if column == 0 else 1, x)
             else:
-                self.draw_unit(slot, nets[pattern[column - 1]])
+                self.draw_unit(slot, 1 if pattern[column - 1] == "A" else 2)
         for net in (1, 2):
             self.draw_tracks(canvas.moved(db.Trans(0, y)), net)
 

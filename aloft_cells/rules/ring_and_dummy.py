@@ -117,12 +117,11 @@ def ring_around(cell, area):
 
 
 def _surrounds(tie, area):
-    """p+ lies on all four sides of the area, but closes no ring."""
-    centre = area.center()
-    far = 10 ** 7
-    probes = [db.Box(centre.x, centre.y, far, centre.y + 1), db.Box(-far, centre.y, centre.x, centre.y + 1),
-              db.Box(centre.x, centre.y, centre.x + 1, far), db.Box(centre.x, -far, centre.x + 1, centre.y)]
-    return all(not (tie & db.Region(probe)).is_empty() for probe in probes)
+    """p+ lies beyond all four sides of the area, facing it, but closes no ring."""
+    far = 10 ** 8
+    sides = [db.Box(-far, area.bottom, area.left, area.top), db.Box(area.right, area.bottom, far, area.top),
+             db.Box(area.left, -far, area.right, area.bottom), db.Box(area.left, area.top, area.right, far)]
+    return all(not (tie & db.Region(side)).is_empty() for side in sides)
 
 
 def check_cell(cell):

@@ -1,0 +1,42 @@
+# ------------------------------------------------------------------
+# conftest.py   shared fixtures: built layouts and synthetic cases
+# ------------------------------------------------------------------
+
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT))
+
+# pair variants built once for the geometry tests: (units, rows)
+PAIRS = [(2, 1), (4, 1), (4, 2), (8, 2), (8, 4), (48, 2), (48, 12)]
+
+
+def klayout_build(jobs):
+    """Run the generators under klayout -zz; returns the finished process."""
+    environment = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")))
+    return subprocess.run(["klayout", "-zz", "-r", str(ROOT / "aloft_cells" / "build.py"), "-rd", f"jobs={json.dumps(jobs)}"],
+                          capture_output=True, text=True, env=environment, timeout=600)
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    """{name: GDS path} for the library cells and the pair variants."""
+    folder = tmp_path_factory.mktemp("gds")
+    jobs = [{"cell": "hbt_pair_abba", "params": {"units": units, "rows": rows}, "out": str(folder / f"pair_{units}_{rows}.gds")}
+            for units, rows in PAIRS]
+    jobs += [{"cell": "hbt_pair_abba", "out": str(folder / "hbt_pair_abba.gds")},
+             {"cell": "guard_ring", "out": str(folder / "guard_ring.gds")}]
+    done = klayout_build(jobs)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return {Path(job["out"]).stem: Path(job["out"]) for job in jobs}
+
+
+def case(path):
+    return json.loads((CASES / path).read_text())

@@ -1,0 +1,63 @@
+# ------------------------------------------------------------------
+# test_params.py   generators refuse bad parameters and write nothing
+# ------------------------------------------------------------------
+
+import pytest
+
+from aloft_cells.generate import make_params
+from aloft_cells.params import ParameterError
+from conftest import klayout_build
+
+REFUSED = [
+    ("hbt_pair_abba", {"units": 0}, "units"),
+    ("hbt_pair_abba", {"units": -4}, "units"),
+    ("hbt_pair_abba", {"units": 2.5}, "units"),
+    ("hbt_pair_abba", {"units": 8, "rows": 3}, "rows"),
+    ("hbt_pair_abba", {"units": 8, "rows": 0}, "rows"),
+    ("hbt_pair_abba", {"units": 2, "rows": 2}, "rows"),
+    ("hbt_pair_abba", {"units": 3, "rows": 2}, "units per row"),
+    ("hbt_pair_abba", {"units": 5, "rows": 1}, "rows"),
+    ("hbt_pair_abba", {"nx": 0}, "nx"),
+    ("hbt_pair_abba", {"nx": 11}, "nx"),
+    ("hbt_pair_abba", {"ring": {"spacing": -0.1}}, "spacing"),
+    ("hbt_pair_abba", {"ring": {"n_width": 0.3}}, "n_width"),
+    ("hbt_pair_abba", {"ring": {"depth": 1.0}}, "depth"),
+    ("hbt_pair_abba", {"kit": "nokit"}, "kit"),
+    ("hbt_pair_abba", {"size": 4}, "size"),
+    ("guard_ring", {"width": 0.5}, "width"),
+    ("guard_ring", {"height": "ten"}, "height"),
+    ("guard_ring", {"ring": {"p_width": 0.2}}, "p_width"),
+    ("guard_ring", {"ring": {"spacing": -1}}, "spacing"),
+    ("guard_ring", {"kit": "nokit"}, "kit"),
+    ("nokit_cell", {}, "cell"),
+]
+
+
+@pytest.mark.parametrize("cell, given, name", REFUSED)
+def test_refused_with_parameter_named(cell, given, name):
+    with pytest.raises(ParameterError) as refused:
+        make_params(cell, given)
+    assert refused.value.name == name
+    assert str(refused.value).startswith(f"{name}:")
+
+
+@pytest.mark.parametrize("cell, given", [("hbt_pair_abba", {}), ("hbt_pair_abba", {"units": 48, "rows": 12}),
+                                         ("hbt_pair_abba", {"units": 2}), ("guard_ring", {"width": 4.0, "height": 20.0})])
+def test_accepted(cell, given):
+    make_params(cell, given)
+
+
+def test_refused_cells_leave_no_file(tmp_path):
+    jobs = [{"cell": cell, "params": given, "out": str(tmp_path / f"refused_{n}.gds")} for n, (cell, given, _) in enumerate(REFUSED)]
+    jobs.append({"cell": "guard_ring", "out": str(tmp_path / "accepted.gds")})
+    done = klayout_build(jobs)
+    assert done.returncode == 1
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["accepted.gds"]
+    for _, _, name in REFUSED:
+        assert f"{name}:" in done.stderr
+
+
+def test_default_rows_are_squarest_with_four_per_row():
+    assert make_params("hbt_pair_abba", {}).chosen_rows() == 4
+    assert make_params("hbt_pair_abba", {"units": 48}).chosen_rows() == 12
+    assert make_params("hbt_pair_abba", {"units": 2}).chosen_rows() == 1

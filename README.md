@@ -1,0 +1,59 @@
+# aloft-cells
+
+aloft-cells is a library of matched layout primitives for IHP SG13G2 bipolar design, and a DC-coupled, inductorless differential variable-gain driver (`vga_driver`) for radar front ends that is built only from them. Each primitive is generated from parameters with KLayout's Python API on top of the kit's own PCells, is paired with a SPICE schematic written apart from its generator, and is signed off on its own.
+
+## 1. Cells
+
+The library holds the cells below. Their geometry, ports and signed-off figures are given in the datasheets under `doc/`.
+
+| Cell | Contents | State |
+|---|---|---|
+| `hbt_pair_abba` | `npn13G2` pair in A B B A / B A A B rows, end dummies, double guard ring | built, signed off |
+| `guard_ring` | p+ substrate ring inside an n-well ring tied to `vdd` | built, signed off |
+| `hbt_bias_mirror`, `hvnmos_tail_mirror`, `rppd_load_pair`, `cmim_array`, `vga_driver` | | not built yet, listed in `signoff/pending` |
+
+## 2. Tools
+
+The project needs the tools below on `PATH`, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+
+| Tool | Use |
+|---|---|
+| KLayout with its Python module | generators (`klayout -zz`), ring and centroid rules, the kit's DRC and LVS decks |
+| Magic, Netgen, ngspice | used by `signoff` |
+| `signoff` | the project's sign-off command |
+| Python 3.11 with `klayout`, `pytest` | tests |
+
+Sign-off is the `signoff` command, which runs the kit's DRC deck, matches every layout to its schematic, extracts parasitics and re-simulates the benches over corners. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is still listed in `signoff/pending`.
+
+Because `signoff` matches layouts with Magic and Netgen, `make lvs-kit` also runs the kit's own KLayout LVS deck (`run_lvs.py`) on every cell. The schematics use the kit's CDL forms (`Q ... npn13G2`, `R ... ptap1`) so that both tools read the same file.
+
+## 3. Set-up and use
+
+On a fresh machine with the tools above, one command builds every layout and netlist, runs every check and signs off the library:
+
+```
+bash .ci/run
+```
+
+The tests alone need a Python with the `klayout` module and `pytest`:
+
+```
+python3 -m venv --system-site-packages build/venv && build/venv/bin/pip install -r requirements.txt && make test
+```
+
+The Makefile targets are listed below.
+
+| Target | Does |
+|---|---|
+| `make layout` | writes every library cell to `build/gds/` |
+| `make netlists` | extracts every cell with `signoff extract` into `build/extracted/` |
+| `make test` | runs pytest |
+| `make check-rings` | the guard-ring and end-dummy rule on every cell with a matched group |
+| `make lvs-kit` | the kit's KLayout LVS deck on every cell |
+| `make signoff` | `signoff run signoff/primitives.toml` |
+
+Built files go to `build/` and are never committed.
+
+## 4. Packages not served
+
+Every package named in the architecture is served on this machine.
