@@ -18,6 +18,15 @@ def _label(cell, spec, text, x, y):
     cell.shapes(cell.layout().layer(spec[0], kit.TEXT)).insert(db.Text(text, db.Trans(db.Point(x, y))))
 
 
+def _device_ring(cell, x, y, width, height):
+    """A closed p+ ring just outside one body, as npn13G2 draws its own."""
+    outer = db.Box(x - width // 2 - 500, y - height // 2 - 500, x + width // 2 + 500, y + height // 2 + 500)
+    inner = outer.enlarged(-300, -300)
+    ring = db.Region(outer) - db.Region(inner)
+    for spec in (kit.ACTIV, kit.PSD):
+        cell.shapes(cell.layout().layer(*spec)).insert(ring)
+
+
 def ring_case(spec, path):
     """Unit bodies in rows with end dummies, a p+ ring and the group marker."""
     layout = db.Layout()
@@ -34,6 +43,9 @@ def ring_case(spec, path):
         for side, x in (("left", -PITCH[0]), ("right", columns * PITCH[0])):
             if spec["dummies"][side][r]:
                 _box(cell, kit.TRANS, x - dummy[0] // 2, y - dummy[1] // 2, x + dummy[0] // 2, y + dummy[1] // 2)
+        if spec.get("device_rings"):
+            for c in range(-1, columns + 1):
+                _device_ring(cell, c * PITCH[0], y, width, height)
     if spec.get("marker", True):
         _box(cell, kit.MATCHED_GROUP, -PITCH[0] // 2, -PITCH[1] // 2, columns * PITCH[0] - PITCH[0] // 2, rows * PITCH[1] - PITCH[1] // 2)
     ring = spec["ring"]

@@ -99,17 +99,23 @@ def end_dummies(row, others):
     return findings
 
 
-def ring_around(cell, area):
-    """Findings for the p+ substrate ring that must enclose the area."""
+def ring_around(cell, area, devices=()):
+    """Findings for the p+ substrate ring that must enclose the area.
+
+    A device that draws its own closed p+ ring (npn13G2 does) is no guard
+    ring, so such rings are left out before a gap is looked for.
+    """
     tie = ((region(cell, kit.ACTIV) & region(cell, kit.PSD)) - region(cell, kit.NWELL)).merged()
     outline = db.Region(area)
-    closed = []
+    closed, loose = [], db.Region()
     for polygon in tie.each():
-        holes = (db.Region(db.Polygon(list(polygon.each_point_hole(k)))) for k in range(polygon.holes()))
+        holes = [db.Region(db.Polygon(list(polygon.each_point_hole(k)))) for k in range(polygon.holes())]
         if any((outline - hole).is_empty() for hole in holes):
             closed.append(polygon)
+        elif not any(hole.covering(db.Region(box)).count() for hole in holes for _, box in devices):
+            loose.insert(polygon)
     if not closed:
-        return ["the p+ ring around the group has a gap" if _surrounds(tie, area) else "the group has no p+ ring around it"]
+        return ["the p+ ring around the group has a gap" if _surrounds(loose, area) else "the group has no p+ ring around it"]
     contacts = region(cell, kit.CONT)
     if not any(contacts.interacting(db.Region(polygon)).count() for polygon in closed):
         return ["the p+ ring around the group carries no contact"]
@@ -150,7 +156,7 @@ def check_cell(cell):
             if box.bottom < extent.top and box.top > extent.bottom and \
                     min(abs(box.right - extent.left), abs(box.left - extent.right)) <= box.width():
                 extent += box
-        findings += [f"{where}: {finding}" for finding in ring_around(cell, extent)]
+        findings += [f"{where}: {finding}" for finding in ring_around(cell, extent, devices)]
     return findings
 
 
