@@ -14,7 +14,7 @@ SOURCES  = $(shell find aloft_cells -name '*.py')
 CELLS    = $(shell $(PYTHON) -c 'from aloft_cells.library import CELLS; print(*CELLS)')
 MATCHED  = $(shell $(PYTHON) -c 'from aloft_cells.library import MATCHED; print(*MATCHED)')
 
-.PHONY: layout netlists test check-rings lvs-kit signoff clean
+.PHONY: layout netlists test check-rings lvs-kit signoff characterise ft-study budgets clean
 
 # ------------------------------------------------------------------
 # Layout and netlists
@@ -45,6 +45,19 @@ lvs-kit: layout
 
 signoff: layout
 	$(SIGNOFF) run signoff/primitives.toml
+
+# ------------------------------------------------------------------
+# Hand analysis and characterisation, outside CI
+# ------------------------------------------------------------------
+
+characterise:
+	$(PYTHON) -m aloft_cells.analysis.characterise
+
+ft-study:
+	$(PYTHON) -m aloft_cells.analysis.ft_study
+
+budgets:
+	$(PYTHON) -m aloft_cells.analysis.budgets
 
 clean:
 	rm -rf build
