@@ -113,7 +113,9 @@ def run(deck, folder, name="deck", timeout=TIMEOUT):
         raise SimulationError(f"{path} ran past {timeout} s") from None
     output = done.stdout + done.stderr
     (folder / f"{name}.out").write_text(output)
-    trouble = re.search(r"(?im)^.*\b(error|fatal|failed|no such|not found|singular|timestep too small|aborted)\b.*$", output)
+    # Warnings that ngspice recovers from (a singular matrix during gmin
+    # stepping) are kept; an error, an aborted analysis or a missing file is not.
+    trouble = re.search(r"(?im)^(?!\s*warning).*\b(error|fatal|no such|not found|timestep too small|aborted|cannot|can't)\b.*$", output)
     if done.returncode != 0 or trouble:
         raise SimulationError(f"{path}: {trouble[0].strip() if trouble else f'exit {done.returncode}'}")
     return output
