@@ -8,9 +8,9 @@ from typing import Optional
 import klayout.db as db
 
 from .. import kit, params
-from ..layout import pcells
+from ..layout.npn import STUB, Unit
 from ..layout import ring as rings
-from ..layout.draw import Canvas, snap
+from ..layout.draw import Canvas
 from ..layout.patterns import pair_rows, allowed_rows
 
 PORTS = ("c1", "c2", "b1", "b2", "e1", "e2", "vss", "vdd")
@@ -19,7 +19,6 @@ PORTS = ("c1", "c2", "b1", "b2", "e1", "e2", "vss", "vdd")
 # Wiring plan in nm, relative to the unit's slot centre
 # ------------------------------------------------------------------
 
-STUB = 300          # half width of the collector, base and emitter stubs
 TRACK = 600         # collector and base tracks, Metal3
 TRACK_GAP = 300
 TRACK_OFFSET = 400  # first track from its strip
@@ -28,8 +27,6 @@ TRUNK = 1000        # vertical trunks, Metal2
 TRUNK_PITCH = 1500
 TRUNK_MARGIN = 500
 RING_CLEARANCE = 500
-BAR = 300           # dummy Metal1 bar that shorts C, B and E
-BAR_GAP = 180
 
 
 @dataclasses.dataclass(frozen=True)
@@ -63,35 +60,11 @@ class Params:
         return min(choices, key=lambda rows: (squareness(rows), rows))
 
 
-@dataclasses.dataclass
-class Unit:
-    """The npn13G2 PCell and its pins, relative to its bounding-box centre."""
-
-    cell: db.Cell
-    width: int
-    height: int
-    centre: db.Point
-    collector: db.Box
-    base: db.Box
-    emitter: db.Box
-
-    @classmethod
-    def read(cls, cell):
-        box = cell.bbox()
-        centre = box.center()
-        shift = db.Trans(-centre.x, -centre.y)
-        metal1 = sorted((item.transformed(shift) for item in pcells.shapes_on(cell, kit.METAL1)), key=lambda b: b.center().y)
-        plates = [item.transformed(shift) for item in pcells.shapes_on(cell, kit.METAL2)]
-        if len(metal1) < 3 or len(plates) != 1:
-            raise kit.KitError("npn13G2 is not drawn as expected: no collector, base or emitter plate found")
-        return cls(cell, box.width(), box.height(), centre, metal1[-1], metal1[0], plates[0])
-
-
 class Pair:
     def __init__(self, layout, p: Params):
         self.layout = layout
         self.p = p
-        self.unit = Unit.read(pcells.npn(layout, p.nx))
+        self.unit = Unit.make(layout, p.nx)
         self.rows = pair_rows(p.units, p.chosen_rows((self.unit.width, self.unit.height)))
         self.length = len(self.rows[0])
         w, h = self.unit.width, self.unit.height
@@ -150,13 +123,11 @@ class Pair:
         canvas.box(kit.MATCHED_GROUP, group.left, group.bottom, group.right, group.top)
 
     def draw_row(self, canvas, pattern, y):
-        unit = self.unit
-        place = db.Trans(-unit.centre.x, -unit.centre.y)
         columns = len(pattern) + 2
         for column in range(columns):
             x = self.column_x(column)
             slot = canvas.moved(db.Trans(x, y))
-            slot.place(unit.cell, place)
+            self.unit.place(slot)
             if column in (0, columns - 1):
                 self.draw_dummy(slot, -1 if column == 0 else 1, x)
             else:
@@ -178,18 +149,8 @@ class Pair:
         slot.via(2, 4, -STUB, low, STUB, high)
 
     def draw_dummy(self, slot, side, x):
-        """Collector, base and emitter on a bar at the outer side, strapped to the p+ ring."""
-        c, b, e = self.unit.collector, self.unit.base, self.unit.emitter
-        inner = max(c.right, b.right, e.right) + BAR_GAP
-        outer = inner + BAR
-        middle = snap((e.bottom + e.top) / 2)
         ring_x = self.inner_box.left if side < 0 else self.inner_box.right
-        slot.box(kit.METAL1, side * inner, b.bottom, side * outer, c.top)
-        slot.box(kit.METAL1, side * (c.right - STUB), c.bottom, side * outer, c.top)
-        slot.box(kit.METAL1, side * (b.right - STUB), b.bottom, side * outer, b.top)
-        slot.box(kit.METAL2, side * (e.right - STUB), middle - 250, side * outer, middle + 250)
-        slot.via(1, 2, side * inner, middle - 250, side * outer, middle + 250, endcap="y")
-        slot.box(kit.METAL1, side * inner, middle - 400, ring_x - x + side * 10, middle + 400)
+        self.unit.short(slot, side, ring_x - x + side * 10)
 
     def draw_tracks(self, row, net):
         """Collector, base and emitter tracks of one net along a row, joined to the net's trunks."""
