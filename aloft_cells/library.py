@@ -5,10 +5,11 @@
 CELLS = {
     "hbt_pair_abba": ("hbt_pair_abba", {}),
     "guard_ring":    ("guard_ring", {}),
+    "hbt_bias_mirror": ("hbt_bias_mirror", {}),
 }
 
 # cells that carry matched-group markers, judged by the ring and dummy rule
-MATCHED = ("hbt_pair_abba",)
+MATCHED = ("hbt_pair_abba", "hbt_bias_mirror")
 
 
 def jobs(folder):

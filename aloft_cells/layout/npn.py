@@ -46,8 +46,8 @@ class Unit:
         """Put the unit with its bounding-box centre on the slot's origin."""
         slot.place(self.cell, db.Trans(-self.centre.x, -self.centre.y))
 
-    def short(self, slot, side, strap_to):
-        """Collector, base and emitter on a Metal1 bar at one side, strapped out to x = strap_to."""
+    def short(self, slot, side, strap_to=None):
+        """Collector, base and emitter on a Metal1 bar at one side, strapped out to x = strap_to if given."""
         c, b, e = self.collector, self.base, self.emitter
         inner = max(c.right, b.right, e.right) + BAR_GAP
         outer = inner + BAR
@@ -57,4 +57,5 @@ class Unit:
         slot.box(kit.METAL1, side * (b.right - STUB), b.bottom, side * outer, b.top)
         slot.box(kit.METAL2, side * (e.right - STUB), middle - 250, side * outer, middle + 250)
         slot.via(1, 2, side * inner, middle - 250, side * outer, middle + 250, endcap="y")
-        slot.box(kit.METAL1, side * inner, middle - 400, strap_to, middle + 400)
+        if strap_to is not None:
+            slot.box(kit.METAL1, side * inner, middle - 400, strap_to, middle + 400)
