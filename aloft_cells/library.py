@@ -6,10 +6,12 @@ CELLS = {
     "hbt_pair_abba": ("hbt_pair_abba", {}),
     "guard_ring":    ("guard_ring", {}),
     "hbt_bias_mirror": ("hbt_bias_mirror", {}),
+    "hvnmos_tail_mirror": ("hvnmos_tail_mirror", {}),
+    "hvnmos_tail_mirror_60": ("hvnmos_tail_mirror", {"ratio": 60}),
 }
 
 # cells that carry matched-group markers, judged by the ring and dummy rule
-MATCHED = ("hbt_pair_abba", "hbt_bias_mirror")
+MATCHED = ("hbt_pair_abba", "hbt_bias_mirror", "hvnmos_tail_mirror", "hvnmos_tail_mirror_60")
 
 
 def jobs(folder):

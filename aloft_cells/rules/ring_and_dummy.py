@@ -10,9 +10,12 @@ import klayout.db as db
 
 from .. import kit
 
-# Device bodies that make up matched rows, one merged shape each
+# Device bodies that make up matched rows, one merged shape each: the
+# npn13G2 TRANS marker, a MOS channel, an rppd body
 BODIES = {
-    "npn13G2": [kit.TRANS],
+    "npn13G2": lambda cell: region(cell, kit.TRANS),
+    "mos": lambda cell: region(cell, kit.GATPOLY) & region(cell, kit.ACTIV),
+    "rppd": lambda cell: region(cell, kit.RES_BODY),
 }
 SAME_SIZE_NM = 10
 
@@ -55,13 +58,7 @@ def region(cell, spec):
 
 def bodies(cell):
     """[(kind, box)] of every device body in the cell."""
-    found = []
-    for kind, layers in BODIES.items():
-        merged = db.Region()
-        for spec in layers:
-            merged += region(cell, spec)
-        found += [(kind, polygon.bbox()) for polygon in merged.merged().each()]
-    return found
+    return [(kind, polygon.bbox()) for kind, find in BODIES.items() for polygon in find(cell).merged().each()]
 
 
 def rows_of(units):
