@@ -32,7 +32,10 @@ def built(tmp_path_factory):
     jobs = [{"cell": "hbt_pair_abba", "params": {"units": units, "rows": rows}, "out": str(folder / f"pair_{units}_{rows}.gds")}
             for units, rows in PAIRS]
     jobs += [{"cell": "hbt_pair_abba", "out": str(folder / "hbt_pair_abba.gds")},
-             {"cell": "guard_ring", "out": str(folder / "guard_ring.gds")}]
+             {"cell": "guard_ring", "out": str(folder / "guard_ring.gds")},
+             {"cell": "hbt_bias_mirror", "out": str(folder / "hbt_bias_mirror.gds")},
+             {"cell": "hvnmos_tail_mirror", "out": str(folder / "hvnmos_tail_mirror.gds")},
+             {"cell": "hvnmos_tail_mirror", "params": {"ratio": 60}, "out": str(folder / "hvnmos_tail_mirror_60.gds")}]
     done = klayout_build(jobs)
     assert done.returncode == 0, done.stdout + done.stderr
     return {Path(job["out"]).stem: Path(job["out"]) for job in jobs}

@@ -23,7 +23,7 @@ def test_emitter_centroids_coincide(built, units, rows):
 @pytest.mark.parametrize("units, rows", [pair for pair in PAIRS if pair[1] > 1])
 def test_e2_wiring_is_e1_turned_about_the_centre(built, units, rows):
     layout = read(built[f"pair_{units}_{rows}"])
-    traced = centroid.Traced(layout.top_cell(), kit.EMWIND)
+    traced = centroid.Traced(layout.top_cell(), "emitter")
     turn = db.Trans(db.Trans.R180)
     for spec in centroid.CONDUCTORS:
         shapes = {}
@@ -70,3 +70,17 @@ def test_command_line_exit_codes(built, tmp_path):
     gds = centroid_case(case("centroid/unbalanced.json"), tmp_path / "case.gds")
     assert centroid.main([str(gds), "e1", "e2"]) == 1
     assert centroid.main([str(tmp_path / "absent.gds"), "e1", "e2"]) == 1
+
+
+@pytest.mark.parametrize("name, reach, outputs", [("hbt_bias_mirror", "collector", 5), ("hvnmos_tail_mirror", "drain", 30),
+                                                  ("hvnmos_tail_mirror_60", "drain", 60)])
+def test_mirror_reference_sits_on_the_output_centroid(built, name, reach, outputs):
+    found = centroid.group_centroids(built[name], ["ref", "out"], reach)
+    (reference, count_ref), (output, count_out) = found["ref"], found["out"]
+    assert (count_ref, count_out) == (1, outputs)
+    assert abs(reference[0] - output[0]) <= 1 and abs(reference[1] - output[1]) <= 1
+
+
+def test_unknown_reach_fails(built):
+    with pytest.raises(RuleError):
+        centroid.check(built["hbt_bias_mirror"], ["ref", "out"], "gate")

@@ -15,25 +15,45 @@ CONDUCTORS = [kit.METAL1, kit.VIA1, kit.METAL2, kit.VIA2, kit.METAL3, kit.VIA3, 
 TOLERANCE_DBU = 1
 
 
-class Traced:
-    """Connectivity of the metal stack and one device layer, hung below Metal1."""
+# How a net reaches the device shape whose centroid is taken: the layers
+# between Metal1 and that shape, and the shape itself
+REACH = {
+    "emitter": ([], kit.EMWIND),
+    "collector": ([kit.CONT, kit.ACTIV], kit.TRANS),
+    "drain": ([kit.CONT], "diffusion"),
+}
 
-    def __init__(self, cell, device_layer):
+
+class Traced:
+    """Connectivity of the metal stack down to one kind of device shape."""
+
+    def __init__(self, cell, reach="emitter"):
+        if reach not in REACH:
+            raise RuleError(f"no way to reach '{reach}'; known: {', '.join(REACH)}")
+        bridge, device = REACH[reach]
         self.cell = cell
         layout = cell.layout()
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
         self.layers = {}
-        for spec in CONDUCTORS + [device_layer]:
+        for spec in CONDUCTORS + bridge + [kit.ACTIV, kit.GATPOLY, kit.EMWIND, kit.TRANS]:
+            if spec in self.layers:
+                continue
             index = layout.find_layer(*spec)
             name = f"layer_{spec[0]}_{spec[1]}"
             self.layers[spec] = self.l2n.make_layer(index, name) if index is not None else self.l2n.make_layer(name)
+        if device == "diffusion":
+            self.device = self.layers[kit.ACTIV] - self.layers[kit.GATPOLY]
+            self.l2n.register(self.device, "diffusion")
+        else:
+            self.device = self.layers[device]
         for spec in CONDUCTORS:
             self.l2n.connect(self.layers[spec])
         for lower, upper in zip(CONDUCTORS, CONDUCTORS[1:]):
             self.l2n.connect(self.layers[lower], self.layers[upper])
-        self.device = self.layers[device_layer]
-        self.l2n.connect(self.device)
-        self.l2n.connect(self.device, self.layers[kit.METAL1])
+        chain = [self.layers[kit.METAL1]] + [self.layers[spec] for spec in bridge] + [self.device]
+        for lower, upper in zip(chain, chain[1:]):
+            self.l2n.connect(upper)
+            self.l2n.connect(lower, upper)
         self.l2n.extract_netlist()
 
     def labels(self, name):
@@ -87,24 +107,24 @@ def centroid(region):
     return Fraction(mx, 3 * area), Fraction(my, 3 * area)
 
 
-def group_centroids(path, groups, device_layer=kit.EMWIND, cell=None):
+def group_centroids(path, groups, reach="emitter", cell=None):
     layout = read(path)
     top = top_cell(layout, cell)
-    traced = Traced(top, device_layer)
+    traced = Traced(top, reach)
     found = {}
     for name in groups:
         if not traced.labels(name):
             raise RuleError(f"{path}: no label {name} in the top cell")
         shapes = traced.region_of(name)
         if shapes.is_empty():
-            raise RuleError(f"{path}: the net {name} reaches no shape on {device_layer[0]}/{device_layer[1]}")
+            raise RuleError(f"{path}: the net {name} reaches no {reach} shape")
         found[name] = (centroid(shapes), shapes.count())
     return found
 
 
-def check(path, groups, device_layer=kit.EMWIND, cell=None, tolerance=TOLERANCE_DBU):
+def check(path, groups, reach="emitter", cell=None, tolerance=TOLERANCE_DBU):
     """(passed, line): every group's centroid within the tolerance of every other's."""
-    found = group_centroids(path, groups, device_layer, cell)
+    found = group_centroids(path, groups, reach, cell)
     points = {name: point for name, (point, _) in found.items()}
     worst = max((max(abs(a[0] - b[0]), abs(a[1] - b[1])), first, second)
                 for first, a in points.items() for second, b in points.items() if first < second)
@@ -117,15 +137,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Centroids of device groups traced from their port labels.")
     parser.add_argument("gds")
     parser.add_argument("groups", nargs="+", help="port labels of the groups, such as e1 e2")
-    parser.add_argument("--layer", default=f"{kit.EMWIND[0]}/{kit.EMWIND[1]}")
+    parser.add_argument("--reach", default="emitter", choices=sorted(REACH))
     parser.add_argument("--cell")
     args = parser.parse_args(argv)
-    layer = tuple(int(part) for part in args.layer.split("/"))
     if len(args.groups) < 2:
         print("ERROR: name at least two groups")
         return 2
     try:
-        passed, line = check(args.gds, args.groups, layer, args.cell)
+        passed, line = check(args.gds, args.groups, args.reach, args.cell)
     except RuleError as error:
         print(f"ERROR {args.gds}: {error}")
         return 1
