@@ -124,7 +124,8 @@ the first extracted netlist exists.
 3. Cases from the second review
 -------------------------------
 
-One case was found after the fixes above, and it is still open.
+One case was found after the fixes above. It holds for the plan, and the rule
+it sets is carried in the pending list until the driver is built.
 
 .. list-table::
    :header-rows: 1
@@ -132,17 +133,20 @@ One case was found after the fixes above, and it is still open.
 
    * - Case
      - Status
-     - Suggested fix
+     - Fix
      - Test or run
-   * - Steering mismatch at maximum gain. At +90 mV of steering and 27 °C,
-       the 10 % area spread of the single-instance steering devices gives
-       about 0.39 mV of input offset (1σ), well above the 0.05 mV in the
-       offset budget. At 125 °C only 93 % of the current is steered and gm is
-       a quarter lower, and the term rises to about 1.1 mV. The
-       ``offset_nominal`` row has no mismatch, so offset samples taken only
-       at the typical corner would miss it.
-     - Open. Not simulated yet.
-     - A larger steering voltage at maximum gain, and offset samples at
+   * - Steering mismatch at maximum gain. The 10 % area spread of the
+       single-instance steering devices moves the share of each side's
+       current that reaches the load. At the planned +90 mV of steering this
+       gives 0.42 mV of input offset (1σ) at ``tt``, where 96 % is steered,
+       and 1.03 mV at ``slow_hot``, where 91 % is steered, against 0.05 mV in
+       the plan's budget. The ``offset_nominal`` row has no mismatch, so
+       samples taken only at the typical corner would miss the hot case.
+     - Open for the driver, listed as ``driver:spec:offset``.
+     - At least +190 mV of steering at maximum gain at 125 °C, which brings
+       the term to 0.07 mV at ``slow_hot``, and offset samples at
        ``slow_hot`` as well as ``tt``.
-     - A short Monte Carlo run of the steering pair, made with the offset
-       budget work. Not built yet.
+     - ``make budgets`` (offset budget per corner, ``--steering 0.19`` for
+       the fix) and ``python -m aloft_cells.analysis.budgets --compare``,
+       whose 200-sample Monte Carlo of both steering pairs gives 12 % (``tt``)
+       and 15 % (``slow_hot``) more load-current spread than the budget.
