@@ -1,0 +1,190 @@
+.. ------------------------------------------------------------------
+.. primitives.rst   datasheet of the matched primitives
+.. ------------------------------------------------------------------
+
+======================
+aloft-cells primitives
+======================
+
+The primitives are matched device groups for IHP SG13G2, drawn by the
+generators in ``aloft_cells/primitives`` on top of the kit's own PCells. Every
+group is placed common-centroid, has an alike dummy at both ends of each row,
+and sits inside a double guard ring (a p+ substrate ring inside an n-well ring
+tied to ``vdd``). Every cell is DRC-clean in the kit's KLayout deck and matches
+its schematic in ``schematics/`` in ``signoff run signoff/primitives.toml`` and
+in the kit's own KLayout LVS deck (``make lvs-kit``). ``make check-rings``
+holds every matched group to its ring and end dummies, and pytest holds the
+centroids of the groups to within 1 nm.
+
+Sizes are the outer extent of the n-well ring. The signed-off figures below
+come from ``signoff run signoff/primitives.toml`` on the layouts built by
+``make layout``, with C-only extraction. Monte Carlo rows use 40 fixed seeds at
+``tt``.
+
+1. hbt_pair_abba
+----------------
+
+A pair of ``npn13G2`` groups, A (``c1``, ``b1``, ``e1``) and B (``c2``, ``b2``,
+``e2``), in rows of A B B A and B A A B. The bottom half of the array is the
+top half turned by 180° about the centre with A and B exchanged, so the
+wiring of ``e2`` is exactly the wiring of ``e1`` turned about the centre, with
+the same lengths, widths and via counts. A reflection cannot give this,
+because both emitter nets cross every axis of the array. Every row ends in a
+dummy unit with collector, base and emitter on ``vss``.
+
+The ports are listed below.
+
+=========  =========  =======================================================
+Port       Metal      Description
+=========  =========  =======================================================
+``c1``     Metal2     collectors of group A
+``c2``     Metal2     collectors of group B
+``b1``     Metal2     bases of group A
+``b2``     Metal2     bases of group B
+``e1``     Metal2     emitters of group A
+``e2``     Metal2     emitters of group B
+``vss``    Metal1     p+ ring, dummies and substrate
+``vdd``    Metal1     n-well ring
+=========  =========  =======================================================
+
+The parameters are listed below.
+
+===========  ===========  ====================================================
+Parameter    Default      Range
+===========  ===========  ====================================================
+``units``    8            units per side, at least 1
+``nx``       2            ``Nx`` of every unit, 1 to 10; ``le`` is 0.9 µm
+``rows``     squarest     1, or an even count; the rows must be common-centroid
+``ring``     0.6, 1.0,    p+ width, n+ width and n-well to p+ spacing in µm
+             0.6
+===========  ===========  ====================================================
+
+One row needs a multiple of 4 units per row. More rows come in pairs, and a
+row length that is not a multiple of 4 needs an even count of rows per half.
+The library cell (8 units per side, 4 rows of 4) measures 66.66 × 34.80 µm
+(2319.8 µm²). The driver's 48 units per side fit 12 rows of 8.
+
+2. guard_ring
+-------------
+
+The double ring alone, around a clear inner box. The p+ ring is drawn from
+``ptap1`` strips and the n-well ring from ``ntap1`` strips, closed at the
+corners by the ring's own Activ and Metal1. The n-well is 0.6 µm from the p+
+ring by default, which keeps the kit's NW.f (0.24 µm) and NBL.f (0.5 µm,
+because ``ntap1`` draws nBuLay) rules.
+
+=========  ========  ===========================================
+Port       Metal     Description
+=========  ========  ===========================================
+``vss``    Metal1    p+ substrate ring
+``vdd``    Metal1    n-well ring
+=========  ========  ===========================================
+
+The library cell encloses 10 × 10 µm and measures 15.36 × 15.36 µm
+(235.9 µm²). ``signoff`` refuses an analog schematic without devices, so the
+ring is matched by ``make lvs-kit`` only, and the pending list says so.
+
+3. hbt_bias_mirror
+------------------
+
+A 1:5 resistor-ratioed ``npn13G2`` mirror. The reference QB is one unit and
+the output Q is five units. Every unit has its own 1.5 kΩ ``rppd`` emitter
+resistor (5R), so the five output resistors together are R and the ratio is
+held by the resistors as well as by VBE matching. Each resistor lies under its
+own unit, so the resistors follow the common-centroid placement of the units.
+The core is a 3 × 3 array with QB at the centre, the five Q units at
+(−1, 1), (0, 1), (1, 0), (−1, −1) and (1, −1) in slot units, whose centroid is
+QB, and dummies in the other three slots. Every row has one more dummy at each
+end.
+
+=========  ========  ==================================================
+Port       Metal     Description
+=========  ========  ==================================================
+``ref``    Metal2    reference current in, QB collector and every base
+``out``    Metal2    output current, Q collectors
+``vss``    Metal1    emitter resistors, dummies and p+ ring
+``vdd``    Metal1    n-well ring
+=========  ========  ==================================================
+
+===================  =========  =============================================
+Parameter            Default    Range
+===================  =========  =============================================
+``nx``               2          1 to 10
+``resistor_width``   1.0 µm     at least 0.5 µm
+``resistor_length``  5.5 µm     0.5 to 6.5 µm (fits under one unit)
+===================  =========  =============================================
+
+At the nominal reference current of 200 µA each emitter resistor carries
+0.3 V (the kit's PCell gives 1491 Ω), above the 0.2 V that the ratio needs.
+The output compliance runs from about 0.7 V, where Q leaves saturation, to
+about 1.8 V, where its VCE reaches 1.5 V. The cell measures 55.11 × 36.69 µm
+(2022.0 µm²).
+
+The ratio is measured by ``benches/mirror.sp`` at 200 µA and 1.2 V on the
+output, as listed below.
+
+==================  =================  ==========================================
+Row                 Limit              Result
+==================  =================  ==========================================
+``mirror_ratio``    4.75 to 5.25 A/A   40 samples from 4.837 to 5.073, mean 4.956,
+                                       sigma 0.066; met in every sample
+==================  =================  ==========================================
+
+4. hvnmos_tail_mirror
+---------------------
+
+A 1:N ``sg13_hv_nmos`` mirror with ``l`` = 1 µm. Each unit is one device of
+two 5 µm fingers sharing its drain. The reference unit is at the centre of an
+odd grid and the outputs are placed in pairs turned by 180° about it, so the
+output centroid is the reference. Free slots and one column at each row end
+hold dummy units with gate, drain and source on ``vss``. Every row has a
+``ptap1`` rail under it that returns the sources and ties the substrate within
+the kit's latch-up distance, and one ThickGateOx region covers the array. Two
+library cells are built, 1:30 (``hvnmos_tail_mirror``) and 1:60
+(``hvnmos_tail_mirror_60``), for the driver's two tails.
+
+=========  ========  ================================================
+Port       Metal     Description
+=========  ========  ================================================
+``ref``    Metal2    reference current in, reference drain and every gate
+``out``    Metal2    output current, output drains
+``vss``    Metal1    sources, dummies, rails and p+ ring
+``vdd``    Metal1    n-well ring
+=========  ========  ================================================
+
+==========  =========  ============================================
+Parameter   Default    Range
+==========  =========  ============================================
+``ratio``   30         even, at least 2
+``width``   10 µm      per unit, two fingers, at least 0.6 µm
+``length``  1 µm       at least 1 µm
+``rows``    squarest   odd
+==========  =========  ============================================
+
+The 1:30 cell is 3 rows of 11 units (8 dummies) and measures 64.56 ×
+34.16 µm (2205.4 µm²). The 1:60 cell is 5 rows of 13 units (14 dummies) and
+measures 72.56 × 52.56 µm (3813.8 µm²).
+
+The characterisation rows are stretch rows, printed and not gating, measured
+by ``benches/tail_mirror.sp`` and ``benches/tail_mirror_60.sp`` at a 100 µA
+reference. Their results are listed below.
+
+=========================  ================  =================================
+Row                        Limit             Result
+=========================  ================  =================================
+``tail_ratio_error``       at most 10 %      8.60 % at ``fast_cold``, 5.71 to
+                                             8.60 % over the corners
+``tail60_ratio_error``     at most 10 %      8.60 % at ``fast_cold``
+``tail_ratio_mismatch``    sigma at most     1.04 % at ``tt`` (40 samples)
+                           1.5 %
+``tail60_ratio_mismatch``  sigma at most     1.16 % at ``tt`` (40 samples)
+                           1.5 %
+=========================  ================  =================================
+
+The ratio error is the largest departure from N over 0.8 to 2.7 V of drain
+voltage, and it is set by channel-length modulation. At 2.4 V it is 5.9 %
+(``tt``), 4.7 % (``slow_hot``) and 7.1 % (``fast_cold``), from
+``signoff sim signoff/primitives.toml tail``. The mismatch sigmas come from
+``signoff sim signoff/primitives.toml tail --corner tt`` and ``tail60``. The
+ratio departure at 1.6 V holds a systematic +2.65 % from the same effect, on
+top of the spread.

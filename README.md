@@ -9,8 +9,12 @@ The library holds the cells below. Their geometry, ports and signed-off figures 
 | Cell | Contents | State |
 |---|---|---|
 | `hbt_pair_abba` | `npn13G2` pair in A B B A / B A A B rows, end dummies, double guard ring | built, signed off |
-| `guard_ring` | p+ substrate ring inside an n-well ring tied to `vdd` | built, signed off |
-| `hbt_bias_mirror`, `hvnmos_tail_mirror`, `rppd_load_pair`, `cmim_array`, `vga_driver` | | not built yet, listed in `signoff/pending` |
+| `guard_ring` | p+ substrate ring inside an n-well ring tied to `vdd` | built; LVS by the kit's deck only (see `signoff/pending`) |
+| `hbt_bias_mirror` | 1:5 resistor-ratioed `npn13G2` mirror, reference at the centre | built, signed off |
+| `hvnmos_tail_mirror`, `hvnmos_tail_mirror_60` | 1:30 and 1:60 `sg13_hv_nmos` mirrors, `l` = 1 µm | built, signed off |
+| `rppd_load_pair`, `cmim_array`, `vga_driver` | | not built yet, listed in `signoff/pending` |
+
+The datasheet of the primitives is `doc/primitives.rst`, and the mismatch sources of every device are stated in `models/mismatch.md`.
 
 ## 2. Tools
 
