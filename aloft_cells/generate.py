@@ -10,7 +10,7 @@ from pathlib import Path
 from .layout.ring import RingSizes
 from .params import ParameterError
 
-PRIMITIVES = ("hbt_pair_abba", "guard_ring", "hbt_bias_mirror", "hvnmos_tail_mirror")
+PRIMITIVES = ("hbt_pair_abba", "guard_ring", "hbt_bias_mirror", "hvnmos_tail_mirror", "rppd_load_pair", "cmim_array")
 
 
 def module(cell):

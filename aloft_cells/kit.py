@@ -64,12 +64,17 @@ METAL4    = (50, 0)
 VIA4      = (66, 0)
 METAL5    = (67, 0)
 RES_BODY  = (128, 0)
-CAP_MIM   = (36, 0)
+MIM       = (36, 0)
+TOPVIA1   = (125, 0)
+TOPMETAL1 = (126, 0)
+VMIM      = (129, 0)
+TOPVIA2   = (133, 0)
+TOPMETAL2 = (134, 0)
 
 PIN = 2
 TEXT = 25
 
-METALS = {1: METAL1, 2: METAL2, 3: METAL3, 4: METAL4, 5: METAL5}
+METALS = {1: METAL1, 2: METAL2, 3: METAL3, 4: METAL4, 5: METAL5, 6: TOPMETAL1, 7: TOPMETAL2}
 VIAS = {1: VIA1, 2: VIA2, 3: VIA3, 4: VIA4}
 
 # Project marker around each matched device group, on a number the kit

@@ -11,11 +11,12 @@ import klayout.db as db
 from .. import kit
 
 # Device bodies that make up matched rows, one merged shape each: the
-# npn13G2 TRANS marker, a MOS channel, an rppd body
+# npn13G2 TRANS marker, a MOS channel, an rppd body, a MIM plate
 BODIES = {
     "npn13G2": lambda cell: region(cell, kit.TRANS),
     "mos": lambda cell: region(cell, kit.GATPOLY) & region(cell, kit.ACTIV),
     "rppd": lambda cell: region(cell, kit.RES_BODY),
+    "cap_cmim": lambda cell: region(cell, kit.MIM),
 }
 SAME_SIZE_NM = 10
 
