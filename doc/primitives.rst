@@ -188,3 +188,107 @@ voltage, and it is set by channel-length modulation. At 2.4 V it is 5.9 %
 ``signoff sim signoff/primitives.toml tail --corner tt`` and ``tail60``. The
 ratio departure at 1.6 V holds a systematic +2.65 % from the same effect, on
 top of the spread.
+
+5. rppd_load_pair
+-----------------
+
+Two matched ``rppd`` legs of equal value, each made of parallel segments. The
+segments of the two legs are interleaved A B A B and then turned, so the row
+reads A B A B B A B A and both legs share one centroid. A dummy segment at
+each end of the row has both heads on ``vss``. The heads of each leg are
+gathered on Metal3 tracks above (``a1``, ``b1``) and below (``a2``, ``b2``)
+the row, labelled at the left.
+
+=========  ========  ===========================================
+Port       Metal     Description
+=========  ========  ===========================================
+``a1``     Metal3    upper heads of leg A
+``a2``     Metal3    lower heads of leg A
+``b1``     Metal3    upper heads of leg B
+``b2``     Metal3    lower heads of leg B
+``vss``    Metal1    dummies and p+ ring
+``vdd``    Metal1    n-well ring
+=========  ========  ===========================================
+
+==============  =========  ===================================================
+Parameter       Default    Range
+==============  =========  ===================================================
+``resistance``  200 Ω      per leg, at least 1 Ω
+``width``       2.4 µm     per segment, at least 0.5 µm, on the 10 nm grid
+``segments``    4          per leg, even; each segment at least 0.5 µm long
+==============  =========  ===================================================
+
+The segment length comes from 260 Ω per square and 35 Ω·µm at each head, so
+the default segments are 2.4 × 7.115 µm and a leg covers 68.3 µm². The cell
+measures 44.36 × 19.34 µm (857.7 µm²).
+
+The characterisation rows are stretch rows, measured by
+``benches/load_pair.sp`` with 1 mA in each leg. The results are listed below.
+
+=====================  ==================  ======================================
+Row                    Limit               Result
+=====================  ==================  ======================================
+``load_resistance``    170 to 230 Ω        199.0 Ω at ``tt``, 178.7 to 221.9 Ω
+                                           over the corners
+``load_mismatch``      −1 to 1 %           mean ± 3 sigma within ±0.74 %, sigma
+                       (mean ± 3 sigma)    0.246 % (40 samples)
+=====================  ==================  ======================================
+
+By hand, the kit's ``rppd`` mismatch parameters (1.5 %·µm on the sheet
+resistance and 0.01 µm on width and length) give 0.287 % for the sigma of the
+leg difference. A 200-sample run of the schematic with one instance per
+segment (``python -m aloft_cells.analysis.passives``) gives 0.279 %, and the
+40 samples on the extracted layout give 0.246 %.
+
+6. cmim_array
+-------------
+
+Unit ``cap_cmim`` capacitors in a square array, split into two groups placed
+common-centroid, inside a ring of dummy units. The groups follow the rows of
+the HBT pair (A B B A and B A A B), and the bottom half of the array is the top
+half turned by 180° with the groups exchanged, so the plate wiring of the two
+groups is alike. Every core row carries one TopMetal2 track per group over the
+units, each unit reaching its own track through one TopVia2, and the tracks end
+on TopMetal2 trunks at the left (``t1``) and right (``t2``). The bottom plates
+share one Metal5 plane (``bot``). Every dummy has its top plate strapped
+outwards on TopMetal1 onto the plane through a TopVia1, so it holds no
+charge.
+
+=========  ==========  ==============================================
+Port       Metal       Description
+=========  ==========  ==============================================
+``t1``     TopMetal2   top plates of group 1
+``t2``     TopMetal2   top plates of group 2
+``bot``    Metal5      shared bottom plate and the dummies
+``vss``    Metal1      p+ ring
+``vdd``    Metal1      n-well ring
+=========  ==========  ==============================================
+
+===========  =========  ==============================================
+Parameter    Default    Range
+===========  =========  ==============================================
+``unit``     9.0 µm     side of a unit, 4 to 75 µm
+``rows``     4          even
+``columns``  4          even, common-centroid with the rows
+``groups``   2          two
+===========  =========  ==============================================
+
+The library cell is 4 × 4 units of 9 × 9 µm inside 20 dummies, and measures
+85.16 × 79.36 µm (6758.3 µm²).
+
+The characterisation rows are stretch rows, measured by
+``benches/cap_array.sp`` at 1 MHz with both groups driven against the bottom
+plate. The results are listed below.
+
+========================  =================  ====================================
+Row                       Limit              Result
+========================  =================  ====================================
+``cap_group``             0.8 to 1.3 pF      1.013 pF at ``tt``, 0.916 to 1.111 pF
+                                             over the corners
+``cap_ratio_mismatch``    −0.5 to 0.5 %      mean ± 3 sigma within ±0.18 %, sigma
+                          (mean ± 3 sigma)   0.056 % (40 samples)
+========================  =================  ====================================
+
+By hand, the kit's spread of 1 %·µm over sqrt(W·L) for each unit gives
+0.056 % for the sigma of the group ratio. A 200-sample run of the schematic
+(``python -m aloft_cells.analysis.passives``) gives 0.059 %.

@@ -35,7 +35,11 @@ def built(tmp_path_factory):
              {"cell": "guard_ring", "out": str(folder / "guard_ring.gds")},
              {"cell": "hbt_bias_mirror", "out": str(folder / "hbt_bias_mirror.gds")},
              {"cell": "hvnmos_tail_mirror", "out": str(folder / "hvnmos_tail_mirror.gds")},
-             {"cell": "hvnmos_tail_mirror", "params": {"ratio": 60}, "out": str(folder / "hvnmos_tail_mirror_60.gds")}]
+             {"cell": "hvnmos_tail_mirror", "params": {"ratio": 60}, "out": str(folder / "hvnmos_tail_mirror_60.gds")},
+             {"cell": "rppd_load_pair", "out": str(folder / "rppd_load_pair.gds")},
+             {"cell": "rppd_load_pair", "params": {"segments": 8, "width": 1.2}, "out": str(folder / "rppd_load_pair_8.gds")},
+             {"cell": "cmim_array", "out": str(folder / "cmim_array.gds")},
+             {"cell": "cmim_array", "params": {"rows": 2, "columns": 4, "unit": 6.0}, "out": str(folder / "cmim_array_2x4.gds")}]
     done = klayout_build(jobs)
     assert done.returncode == 0, done.stdout + done.stderr
     return {Path(job["out"]).stem: Path(job["out"]) for job in jobs}

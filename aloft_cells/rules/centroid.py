@@ -11,16 +11,19 @@ import klayout.db as db
 from .. import kit
 from .ring_and_dummy import RuleError, read, top_cell
 
-CONDUCTORS = [kit.METAL1, kit.VIA1, kit.METAL2, kit.VIA2, kit.METAL3, kit.VIA3, kit.METAL4, kit.VIA4, kit.METAL5]
+CONDUCTORS = [kit.METAL1, kit.VIA1, kit.METAL2, kit.VIA2, kit.METAL3, kit.VIA3, kit.METAL4, kit.VIA4, kit.METAL5,
+              kit.TOPVIA1, kit.TOPMETAL1, kit.TOPVIA2, kit.TOPMETAL2]
 TOLERANCE_DBU = 1
 
 
-# How a net reaches the device shape whose centroid is taken: the layers
-# between Metal1 and that shape, and the shape itself
+# How a net reaches the device shape whose centroid is taken: the metal it
+# leaves, the layers in between and the shape itself
 REACH = {
-    "emitter": ([], kit.EMWIND),
-    "collector": ([kit.CONT, kit.ACTIV], kit.TRANS),
-    "drain": ([kit.CONT], "diffusion"),
+    "emitter": (kit.METAL1, [], kit.EMWIND),
+    "collector": (kit.METAL1, [kit.CONT, kit.ACTIV], kit.TRANS),
+    "drain": (kit.METAL1, [kit.CONT], "diffusion"),
+    "resistor": (kit.METAL1, [kit.CONT, kit.GATPOLY], kit.RES_BODY),
+    "capacitor": (kit.TOPMETAL1, [kit.VMIM], kit.MIM),
 }
 
 
@@ -30,12 +33,12 @@ class Traced:
     def __init__(self, cell, reach="emitter"):
         if reach not in REACH:
             raise RuleError(f"no way to reach '{reach}'; known: {', '.join(REACH)}")
-        bridge, device = REACH[reach]
+        start, bridge, device = REACH[reach]
         self.cell = cell
         layout = cell.layout()
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
         self.layers = {}
-        for spec in CONDUCTORS + bridge + [kit.ACTIV, kit.GATPOLY, kit.EMWIND, kit.TRANS]:
+        for spec in CONDUCTORS + bridge + [kit.ACTIV, kit.GATPOLY, kit.EMWIND, kit.TRANS, kit.RES_BODY, kit.MIM]:
             if spec in self.layers:
                 continue
             index = layout.find_layer(*spec)
@@ -50,7 +53,7 @@ class Traced:
             self.l2n.connect(self.layers[spec])
         for lower, upper in zip(CONDUCTORS, CONDUCTORS[1:]):
             self.l2n.connect(self.layers[lower], self.layers[upper])
-        chain = [self.layers[kit.METAL1]] + [self.layers[spec] for spec in bridge] + [self.device]
+        chain = [self.layers[start]] + [self.layers[spec] for spec in bridge] + [self.device]
         for lower, upper in zip(chain, chain[1:]):
             self.l2n.connect(upper)
             self.l2n.connect(lower, upper)

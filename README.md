@@ -12,7 +12,9 @@ The library holds the cells below. Their geometry, ports and signed-off figures 
 | `guard_ring` | p+ substrate ring inside an n-well ring tied to `vdd` | built; LVS by the kit's deck only (see `signoff/pending`) |
 | `hbt_bias_mirror` | 1:5 resistor-ratioed `npn13G2` mirror, reference at the centre | built, signed off |
 | `hvnmos_tail_mirror`, `hvnmos_tail_mirror_60` | 1:30 and 1:60 `sg13_hv_nmos` mirrors, `l` = 1 µm | built, signed off |
-| `rppd_load_pair`, `cmim_array`, `vga_driver` | | not built yet, listed in `signoff/pending` |
+| `rppd_load_pair` | two interleaved `rppd` legs of parallel segments, end dummies | built, signed off |
+| `cmim_array` | two common-centroid groups of `cap_cmim` units inside a dummy ring | built, signed off |
+| `vga_driver` | | not built yet, listed in `signoff/pending` |
 
 The datasheet of the primitives is `doc/primitives.rst`, and the mismatch sources of every device are stated in `models/mismatch.md`.
 
@@ -57,6 +59,7 @@ The Makefile targets are listed below.
 | `make signoff` | `signoff run signoff/primitives.toml` |
 | `make characterise` | unit data of the kit devices into `aloft_cells/analysis/unit_data.json` (about 75 s, outside CI) |
 | `make ft-study` | fT of `npn13G2` by hand against the simulated sweep, for `doc/ft_study.rst` (about 20 s, outside CI) |
+| `python -m aloft_cells.analysis.passives` | mismatch of the load pair and capacitor array by hand against Monte Carlo (a few seconds) |
 | `make budgets` | offset, DC level and current budgets of `vga_driver` from the unit data; `python -m aloft_cells.analysis.budgets --compare` also runs the second simulations |
 
 Built files go to `build/` and are never committed.
