@@ -9,6 +9,7 @@ import klayout.db as db
 from .. import kit, params
 from ..layout import pcells
 from ..layout import ring as rings
+from ..layout import trunks
 from ..layout.draw import Canvas, nm
 from ..layout.npn import STUB, Unit
 
@@ -30,9 +31,6 @@ TRACK_OFFSET = 400
 EMITTER_X = -1200       # emitter stub, clear of the base stub at x = 0
 BAND_GAP = 400          # npn slot edge to resistor EXTBlock (EXTB.c 0.31)
 RAIL = 800              # vss rail in Metal1 under each resistor row
-TRUNK = 1000
-TRUNK_PITCH = 1500
-TRUNK_MARGIN = 500
 RING_CLEARANCE = 500
 
 
@@ -97,9 +95,7 @@ class Mirror:
         return self.y_top - row * self.pitch_y - self.unit.height // 2
 
     def trunk(self, net):
-        order = {"ref": 0, "out": 1}[net]
-        inner = self.x_left - TRUNK_MARGIN - order * TRUNK_PITCH
-        return inner - TRUNK, inner
+        return trunks.span(self.x_left, ("ref", "out").index(net))
 
     @property
     def inner_box(self):
@@ -115,10 +111,7 @@ class Mirror:
         for r, pattern in enumerate(PATTERN):
             self.draw_row(canvas, "D" + pattern + "D", self.row_y(r))
         for net in ("ref", "out"):
-            x1, x2 = self.trunk(net)
-            canvas.box(kit.METAL2, x1, -self.y_top + TRUNK_MARGIN, x2, self.y_top - TRUNK_MARGIN)
-            canvas.box((kit.METAL2[0], kit.PIN), x1, -500, x2, 500)
-            canvas.label(2, net, (x1 + x2) // 2, 0)
+            trunks.draw(canvas, self.trunk(net), self.y_top, net)
         rings.label(canvas, rings.draw(canvas, self.inner_box, self.p.ring))
         group = db.Box(self.x_left + self.unit.width, -self.y_top, -self.x_left - self.unit.width, self.y_top)
         canvas.box(kit.MATCHED_GROUP, group.left, group.bottom, group.right, group.top)

@@ -10,6 +10,7 @@ import klayout.db as db
 from .. import kit, params
 from ..layout.npn import STUB, Unit
 from ..layout import ring as rings
+from ..layout import trunks
 from ..layout.draw import Canvas
 from ..layout.patterns import pair_rows, allowed_rows
 
@@ -23,9 +24,6 @@ TRACK = 600         # collector and base tracks, Metal3
 TRACK_GAP = 300
 TRACK_OFFSET = 400  # first track from its strip
 E_TRACK = 500       # emitter tracks, Metal4
-TRUNK = 1000        # vertical trunks, Metal2
-TRUNK_PITCH = 1500
-TRUNK_MARGIN = 500
 RING_CLEARANCE = 500
 
 
@@ -93,9 +91,7 @@ class Pair:
 
     def trunk(self, net, kind):
         """x range of a trunk: net 1 on the left, net 2 on the right, emitter nearest the array."""
-        order = {"e": 0, "c": 1, "b": 2}[kind]
-        inner = self.x_left - TRUNK_MARGIN - order * TRUNK_PITCH
-        span = (inner - TRUNK, inner)
+        span = trunks.span(self.x_left, "ecb".index(kind))
         return span if net == 1 else (-span[1], -span[0])
 
     @property
@@ -165,12 +161,7 @@ class Pair:
     def draw_trunks(self, canvas):
         for net in (1, 2):
             for kind in ("e", "c", "b"):
-                x1, x2 = self.trunk(net, kind)
-                bottom, top = -self.y_top + TRUNK_MARGIN, self.y_top - TRUNK_MARGIN
-                canvas.box(kit.METAL2, x1, bottom, x2, top)
-                name = f"{kind}{net}"
-                canvas.box((kit.METAL2[0], kit.PIN), x1, -500, x2, 500)
-                canvas.label(2, name, (x1 + x2) // 2, 0)
+                trunks.draw(canvas, self.trunk(net, kind), self.y_top, f"{kind}{net}")
 
 
 def build(layout, p: Params, name="hbt_pair_abba"):

@@ -10,6 +10,7 @@ import klayout.db as db
 from .. import kit, params
 from ..layout import pcells
 from ..layout import ring as rings
+from ..layout import trunks
 from ..layout.draw import Canvas, nm
 
 PORTS = ("ref", "out", "vss", "vdd")
@@ -29,9 +30,6 @@ TRACK_OFFSET = 340
 SOURCE_STRAP = (-700, -300)
 RAIL = (-1500, -900)    # ptap rail under every row: source return and substrate tie
 RAIL_INSET = 1000       # rails stop short of the ring, so the ring stays one closed loop
-TRUNK = 1000
-TRUNK_PITCH = 1500
-TRUNK_MARGIN = 500
 RING_CLEARANCE = 600
 OXIDE_MARGIN = 600
 
@@ -128,8 +126,7 @@ class TailMirror:
         return self.y_top - (row + 1) * self.pitch_y - RAIL[0]
 
     def trunk(self, net):
-        inner = self.x_left - TRUNK_MARGIN - {"ref": 0, "out": 1}[net] * TRUNK_PITCH
-        return inner - TRUNK, inner
+        return trunks.span(self.x_left, ("ref", "out").index(net))
 
     @property
     def inner_box(self):
@@ -163,10 +160,7 @@ class TailMirror:
                 row.box(kit.METAL3, left, low, end, high)
                 row.via(2, 3, left, low, right, high)
         for net in ("ref", "out"):
-            x1, x2 = self.trunk(net)
-            canvas.box(kit.METAL2, x1, -self.y_top + TRUNK_MARGIN, x2, self.y_top - TRUNK_MARGIN)
-            canvas.box((kit.METAL2[0], kit.PIN), x1, -500, x2, 500)
-            canvas.label(2, net, (x1 + x2) // 2, 0)
+            trunks.draw(canvas, self.trunk(net), self.y_top, net)
         oxide = db.Box(ring.left + RAIL_INSET - OXIDE_MARGIN, -self.y_top - OXIDE_MARGIN // 2,
                        ring.right - RAIL_INSET + OXIDE_MARGIN, self.y_top + OXIDE_MARGIN // 2)
         canvas.box(kit.THICK_OXIDE, oxide.left, oxide.bottom, oxide.right, oxide.top)
