@@ -46,6 +46,18 @@ class Unit:
         """Put the unit with its bounding-box centre on the slot's origin."""
         slot.place(self.cell, db.Trans(-self.centre.x, -self.centre.y))
 
+    def wire(self, slot, collector_track, base_track):
+        """Collector up and base down, each through a Metal2 stub to its Metal3 track (y ranges)."""
+        c, b = self.collector, self.base
+        low, high = collector_track
+        slot.via(1, 2, -STUB, c.bottom, STUB, c.top)
+        slot.box(kit.METAL2, -STUB, c.bottom, STUB, high)
+        slot.via(2, 3, -STUB, low, STUB, high)
+        low, high = base_track
+        slot.via(1, 2, -STUB, b.bottom, STUB, b.top)
+        slot.box(kit.METAL2, -STUB, low, STUB, b.top)
+        slot.via(2, 3, -STUB, low, STUB, high)
+
     def short(self, slot, side, strap_to=None):
         """Collector, base and emitter on a Metal1 bar at one side, strapped out to x = strap_to if given."""
         c, b, e = self.collector, self.base, self.emitter

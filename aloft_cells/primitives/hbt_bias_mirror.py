@@ -139,15 +139,7 @@ class Mirror:
             row.via(2, 3, left, low, right, high)
 
     def draw_unit(self, slot, collector_net):
-        c, b = self.unit.collector, self.unit.base
-        low, high = self.c_tracks[collector_net]
-        slot.via(1, 2, -STUB, c.bottom, STUB, c.top)
-        slot.box(kit.METAL2, -STUB, c.bottom, STUB, high)
-        slot.via(2, 3, -STUB, low, STUB, high)
-        low, high = self.b_track
-        slot.via(1, 2, -STUB, b.bottom, STUB, b.top)
-        slot.box(kit.METAL2, -STUB, low, STUB, b.top)
-        slot.via(2, 3, -STUB, low, STUB, high)
+        self.unit.wire(slot, self.c_tracks[collector_net], self.b_track)
 
     def draw_emitter(self, slot):
         """Emitter plate down to the resistor's left head, in Metal2."""

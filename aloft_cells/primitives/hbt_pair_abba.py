@@ -132,15 +132,7 @@ class Pair:
             self.draw_tracks(canvas.moved(db.Trans(0, y)), net)
 
     def draw_unit(self, slot, net):
-        c, b = self.unit.collector, self.unit.base
-        low, high = self.c_tracks[net]
-        slot.via(1, 2, -STUB, c.bottom, STUB, c.top)
-        slot.box(kit.METAL2, -STUB, c.bottom, STUB, high)
-        slot.via(2, 3, -STUB, low, STUB, high)
-        low, high = self.b_tracks[net]
-        slot.via(1, 2, -STUB, b.bottom, STUB, b.top)
-        slot.box(kit.METAL2, -STUB, low, STUB, b.top)
-        slot.via(2, 3, -STUB, low, STUB, high)
+        self.unit.wire(slot, self.c_tracks[net], self.b_tracks[net])
         low, high = self.e_tracks[net]
         slot.via(2, 4, -STUB, low, STUB, high)
 
