@@ -15,7 +15,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
 # pair variants built once for the geometry tests: (units, rows)
-PAIRS = [(2, 1), (4, 1), (4, 2), (8, 2), (8, 4), (48, 2), (48, 12)]
+PAIRS = [(2, 1), (4, 1), (4, 2), (8, 1), (8, 2), (8, 4), (48, 1), (48, 2), (48, 12)]
 
 
 def klayout_build(jobs):
