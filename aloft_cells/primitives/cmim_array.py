@@ -135,21 +135,20 @@ class Array:
     def draw_dummy(self, canvas, column, row):
         """Top plate strapped outwards onto the bottom plane, so the dummy holds no charge."""
         x, y = self.slot(column, row)
-        size = self.size
+        size, middle = self.size, self.size // 2
         if column in (0, self.across - 1):
             side = -1 if column == 0 else 1
             edge = x if side < 0 else x + size
-            strap = db.Box(edge - side * 500, y + size // 2 - STRAP // 2, edge + side * STRAP_REACH, y + size // 2 + STRAP // 2)
+            strap = db.Box(edge - side * 500, y + middle - STRAP // 2, edge + side * STRAP_REACH, y + middle + STRAP // 2)
+            via = db.Point(edge + side * (STRAP_REACH - 700), y + middle)
         else:
             side = -1 if row == self.down - 1 else 1
             edge = y if side < 0 else y + size
-            strap = db.Box(x + size // 2 - STRAP // 2, edge - side * 500, x + size // 2 + STRAP // 2, edge + side * STRAP_REACH)
+            strap = db.Box(x + middle - STRAP // 2, edge - side * 500, x + middle + STRAP // 2, edge + side * STRAP_REACH)
+            via = db.Point(x + middle, edge + side * (STRAP_REACH - 700))
         canvas.box(kit.TOPMETAL1, strap.left, strap.bottom, strap.right, strap.top)
-        far = db.Point(strap.left if side < 0 and column in (0, self.across - 1) else strap.right, strap.center().y) \
-            if column in (0, self.across - 1) else db.Point(strap.center().x, strap.bottom if side < 0 else strap.top)
-        pad = db.Box(far.x - TOPVIA1 // 2, far.y - TOPVIA1 // 2, far.x + TOPVIA1 // 2, far.y + TOPVIA1 // 2)
-        pad = pad.moved(db.Vector(-side * 700, 0) if column in (0, self.across - 1) else db.Vector(0, -side * 700))
-        canvas.box(kit.TOPVIA1, pad.left, pad.bottom, pad.right, pad.top)
+        half = TOPVIA1 // 2
+        canvas.box(kit.TOPVIA1, via.x - half, via.y - half, via.x + half, via.y + half)
 
 
 def build(layout, p: Params, name="cmim_array"):
