@@ -15,8 +15,11 @@ REFUSED = [
     ("hbt_pair_abba", {"units": 8, "rows": 3}, "rows"),
     ("hbt_pair_abba", {"units": 8, "rows": 0}, "rows"),
     ("hbt_pair_abba", {"units": 2, "rows": 2}, "rows"),
-    ("hbt_pair_abba", {"units": 3, "rows": 2}, "units per row"),
-    ("hbt_pair_abba", {"units": 5, "rows": 1}, "rows"),
+    ("hbt_pair_abba", {"units": 3, "rows": 2}, "units"),
+    ("hbt_pair_abba", {"units": 5, "rows": 1}, "units"),
+    ("hbt_pair_abba", {"units": 3}, "units"),
+    ("hbt_pair_abba", {"units": 1}, "units"),
+    ("hbt_pair_abba", {"units": 4, "rows": 8}, "units per row"),
     ("hbt_pair_abba", {"nx": 0}, "nx"),
     ("hbt_pair_abba", {"nx": 11}, "nx"),
     ("hbt_pair_abba", {"ring": {"spacing": -0.1}}, "spacing"),
@@ -29,6 +32,13 @@ REFUSED = [
     ("guard_ring", {"ring": {"p_width": 0.2}}, "p_width"),
     ("guard_ring", {"ring": {"spacing": -1}}, "spacing"),
     ("guard_ring", {"kit": "nokit"}, "kit"),
+    ("guard_ring", {"width": 0.0, "height": 0.0}, "width"),
+    ("hvnmos_tail_mirror", {"ratio": 1}, "ratio"),
+    ("hvnmos_tail_mirror", {"ratio": 3}, "ratio"),
+    ("rppd_load_pair", {"segments": 1}, "segments"),
+    ("rppd_load_pair", {"segments": 3}, "segments"),
+    ("cmim_array", {"rows": 2, "columns": 2}, "rows"),
+    ("cmim_array", {"rows": 2, "columns": 6}, "rows"),
     ("nokit_cell", {}, "cell"),
 ]
 
@@ -61,3 +71,10 @@ def test_default_rows_are_squarest_with_four_per_row():
     assert make_params("hbt_pair_abba", {}).chosen_rows() == 4
     assert make_params("hbt_pair_abba", {"units": 48}).chosen_rows() == 12
     assert make_params("hbt_pair_abba", {"units": 2}).chosen_rows() == 1
+
+
+@pytest.mark.parametrize("units", [1, 3, 5, 97])
+def test_odd_pair_counts_name_the_allowed_ones(units):
+    with pytest.raises(ParameterError) as refused:
+        make_params("hbt_pair_abba", {"units": units})
+    assert refused.value.name == "units" and "must be even" in str(refused.value)
