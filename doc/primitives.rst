@@ -59,10 +59,32 @@ Parameter    Default      Range
              0.6
 ===========  ===========  ====================================================
 
-One row needs a multiple of 4 units per row. More rows come in pairs, and a
-row length that is not a multiple of 4 needs an even count of rows per half.
-The library cell (8 units per side, 4 rows of 4) measures 66.66 × 34.80 µm
-(2319.8 µm²). The driver's 48 units per side fit 12 rows of 8.
+One row needs a multiple of 4 units per row, so the count of units per side
+must be even. More rows come in pairs, and a row length that is not a multiple
+of 4 needs an even count of rows per half. The library cell (8 units per side,
+4 rows of 4) measures 66.66 × 34.80 µm (2319.8 µm²). The driver's 48 units per
+side fit 12 rows of 8.
+
+The matching of the two groups is measured by ``benches/pair.sp`` on the
+extracted cell. Each group is diode-connected and carries 20 µA per unit (the
+driver's input-pair current per unit), and the bench prints the VBE
+difference. The row is binding and is listed below.
+
+=====================  =================  ====================================
+Row                    Limit              Result
+=====================  =================  ====================================
+``pair_vbe_mismatch``  sigma at most      1.408 mV at ``tt`` (40 samples)
+                       2.12 mV
+=====================  =================  ====================================
+
+The hand value is the unit-pair figure of 4.003 mV (``Nx`` = 2, 50 µA, the
+lowest current of the unit data) over the square root of the 8 units of a
+group, 1.415 mV, and the limit is 1.5 times that. The extracted cell gives
+1.408 mV (``signoff sim signoff/primitives.toml pair --samples 40``). The
+schematic, with one instance per unit, gives 1.530 mV on its own draws
+(``--schematic``). Written with one instance of ``m`` = 8 per group, the same
+schematic gave 3.898 mV and missed the row, because the kit's ``npn13G2``
+draws a single area factor for all parts of such an instance.
 
 2. guard_ring
 -------------
@@ -175,19 +197,26 @@ Row                        Limit             Result
 ``tail_ratio_error``       at most 10 %      8.60 % at ``fast_cold``, 5.71 to
                                              8.60 % over the corners
 ``tail60_ratio_error``     at most 10 %      8.60 % at ``fast_cold``
-``tail_ratio_mismatch``    sigma at most     1.04 % at ``tt`` (40 samples)
+``tail_ratio_mismatch``    −3 to 3 %         −0.30 to +5.91 % at ``tt``
+                           (mean ± 3 sigma)  (40 samples), missed
+``tail60_ratio_mismatch``  −3 to 3 %         −0.69 to +6.25 % at ``tt``
+                           (mean ± 3 sigma)  (40 samples), missed
+``tail_ratio_sigma``       sigma at most     1.04 % at ``tt`` (40 samples)
                            1.5 %
-``tail60_ratio_mismatch``  sigma at most     1.16 % at ``tt`` (40 samples)
+``tail60_ratio_sigma``     sigma at most     1.16 % at ``tt`` (40 samples)
                            1.5 %
 =========================  ================  =================================
 
 The ratio error is the largest departure from N over 0.8 to 2.7 V of drain
 voltage, and it is set by channel-length modulation. At 2.4 V it is 5.9 %
 (``tt``), 4.7 % (``slow_hot``) and 7.1 % (``fast_cold``), from
-``signoff sim signoff/primitives.toml tail``. The mismatch sigmas come from
-``signoff sim signoff/primitives.toml tail --corner tt`` and ``tail60``. The
-ratio departure at 1.6 V holds a systematic +2.65 % from the same effect, on
-top of the spread.
+``signoff sim signoff/primitives.toml tail``. The mismatch rows come from
+``signoff sim signoff/primitives.toml tail --corner tt --samples 40`` and
+``tail60``. The ratio departure at 1.6 V holds a systematic +2.65 % from the
+same effect, because the reference drain sits at its gate voltage of about
+1.1 V, so the mean ± 3 sigma rows miss their ±3 % at the upper end. Both are
+stretch rows and are listed in ``signoff/pending``. The sigma rows beside them
+hold the random part alone.
 
 5. rppd_load_pair
 -----------------
