@@ -4,11 +4,13 @@ ft_sweep  npn13G2 unit in common emitter, collector AC-shorted
 * ------------------------------------------------------------------
 
 * The kit's model lines and .temp go in after the title line, and the
-* .param values below are set by aloft_cells.analysis.ft for each run.
+* .param and .csparam values below are set by aloft_cells.analysis.ft for
+* each run.
 
-.param nx  = 1
-.param vce = 1.2
-.param ib  = 4u
+.param   nx  = 1
+.param   vce = 1.2
+.param   ib  = 4u
+.csparam fx  = 20g
 
 * device and sources
 vc    c   0   dc {vce}
@@ -38,6 +40,16 @@ showmod q.xq.qnpn13g2
 
 ac dec 100 1g 3t
 meas ac ft when vdb(h21)=0
+
+* |h21| at fx and half an octave either side, for the slope at fx
+let flow  = fx / sqrt(2)
+let fhigh = fx * sqrt(2)
+print fx
+print flow
+print fhigh
+meas ac h21_low  find vdb(h21) at=$&flow
+meas ac h21_at   find vdb(h21) at=$&fx
+meas ac h21_high find vdb(h21) at=$&fhigh
 .endc
 
 .end
