@@ -292,3 +292,99 @@ Row                       Limit              Result
 By hand, the kit's spread of 1 %·µm over sqrt(W·L) for each unit gives
 0.056 % for the sigma of the group ratio. A 200-sample run of the schematic
 (``python -m aloft_cells.analysis.passives``) gives 0.059 %.
+
+7. hvnmos_cg_pair
+-----------------
+
+The matched common-gate ``sg13_hv_nmos`` pair of the driver's gain-control
+interface. Device A (``da``, ``sa``) and device B (``db``, ``sb``) share one
+gate ``g`` and keep separate drains and sources, so each source can take its
+own degeneration resistor. Each device is made of ``units`` units of the
+tail-mirror unit, one device of two 5 µm fingers sharing its drain. The units
+are placed A B B A in one row. Larger counts take rows of A B B A and B A A B
+as in ``hbt_pair_abba``, with the bottom half turned by 180° about the centre
+and A and B exchanged, so the wiring of B is the wiring of A turned about the
+centre (pytest compares them on every metal for 8 units a side). Every row
+ends in a dummy unit with gate, drain and source on ``vss`` and has a
+``ptap1`` rail under it, and one ThickGateOx region covers the array.
+
+The gate and both drains run on Metal3 tracks above each row and the sources on
+Metal3 tracks over the channels. The A nets end on trunks at the left, the B
+nets on trunks at the right, and the gate has a trunk at both sides. Unlike in
+the mirrors, the sources do not join the rail. Their Metal1 strap is kept
+0.22 µm off it, because the rail is wide metal (M1.e). The bulk of both
+devices is the substrate on ``vss``, so the threshold rises with the source
+voltage by the body effect.
+
+The ports are listed below.
+
+=========  ========  ================================================
+Port       Metal     Description
+=========  ========  ================================================
+``da``     Metal2    drains of A
+``db``     Metal2    drains of B
+``sa``     Metal2    sources of A
+``sb``     Metal2    sources of B
+``g``      Metal2    common gate, one trunk at each side
+``vss``    Metal1    dummies, rails, p+ ring and the bulk of A and B
+``vdd``    Metal1    n-well ring
+=========  ========  ================================================
+
+The parameters are listed below.
+
+==========  ===========  ====================================================
+Parameter   Default      Range
+==========  ===========  ====================================================
+``units``   2            units per side, even
+``width``   10 µm        per unit, two fingers, at least 2.4 µm
+``length``  1 µm         at least 1 µm
+``ring``    0.6, 1.0,    p+ width, n+ width and n-well to p+ spacing in µm
+            0.6
+==========  ===========  ====================================================
+
+An odd count is refused, because no A B B A row holds it. The width floor
+keeps both source tracks below the gate track. The rows are chosen as the
+squarest allowed array with at least four units a row, so 2 and 6 units a
+side take one row and 4 and 8 units take 2 and 4 rows. The library cell
+(2 units a side) measures 39.56 × 16.66 µm (659.1 µm²), and 8 units a side
+measure 39.56 × 46.96 µm.
+
+``benches/cg_pair.sp`` biases the pair as the interface does. The gate is held
+at ``vdd``/2 by an ideal source, both drains at ``vdd`` − 0.4 V, and each
+source returns to ground through an ideal 10 kΩ resistor. Besides the drain
+currents, the bench prints the transconductance of the degenerated device,
+G = dI/dV(g), from an AC run at 1 kHz. The nominal figures below come from
+``signoff sim signoff/primitives.toml cg_pair --corner CORNER --samples 0``.
+
+=============  ====================  ===========
+Corner         Drain current, each   G
+=============  ====================  ===========
+``tt``         63.93 µA              69.6 µS
+``slow_hot``   51.05 µA              64.4 µS
+``fast_cold``  79.21 µA              73.2 µS
+=============  ====================  ===========
+
+The difference of the two drain currents is held by a row of the project, from
+``signoff sim signoff/primitives.toml cg_pair``, as listed below. The limit is
+2 mV of steering voltage on the 4 kΩ interface loads, about 1 % of the
++190 mV steering at maximum gain.
+
+======================  =================  =====================================
+Row                     Limit              Result
+======================  =================  =====================================
+``cg_pair_mismatch``    sigma at most      0.178 µA at ``tt`` (40 samples),
+                        0.5 µA             samples from −0.317 to +0.441 µA
+======================  =================  =====================================
+
+By hand, a threshold difference between A and B acts as a gate step of the
+opposite sign, so it moves the current difference by G times the threshold
+difference. The VGS difference of two single units (w = 10 µm, l = 1 µm,
+100 µA each) has a sigma of 3.25 mV (Unit characterisation of kit devices,
+section 4). Two units a side divide it by √2 to 2.30 mV, and with G = 69.6 µS
+the hand value is 0.160 µA. The 40 samples give 0.178 µA, whose 95 % interval
+of 0.146 to 0.228 µA holds the hand value. G is below 1/R = 100 µS because
+1/gm and the body effect add to the 10 kΩ, and taking G = 1/R gives 0.230 µA
+as an upper bound. Note that the unit figure was drawn at 100 µA per unit and
+the bench runs 32 µA per unit. The kit's threshold term (7 mV·µm over
+sqrt(W·L), 3.13 mV for a unit pair) makes up most of the 3.25 mV and does not
+depend on current, so the hand value moves little with the current density.

@@ -33,6 +33,28 @@ def test_e2_wiring_is_e1_turned_about_the_centre(built, units, rows):
         assert (shapes["e1"].transformed(turn) ^ shapes["e2"]).is_empty(), spec
 
 
+@pytest.mark.parametrize("name, units", [("hvnmos_cg_pair", 2), ("cg_pair_8", 8)])
+@pytest.mark.parametrize("groups, per_unit", [(["da", "db"], 1), (["sa", "sb"], 2)])
+def test_cg_pair_centroids_coincide(built, name, units, groups, per_unit):
+    found = centroid.group_centroids(built[name], groups, "drain")
+    (first, count_1), (second, count_2) = found[groups[0]], found[groups[1]]
+    assert count_1 == count_2 == per_unit * units
+    assert abs(first[0] - second[0]) <= 1 and abs(first[1] - second[1]) <= 1
+
+
+@pytest.mark.parametrize("first, second", [("da", "db"), ("sa", "sb")])
+def test_cg_pair_b_wiring_is_a_turned_about_the_centre(built, first, second):
+    layout = read(built["cg_pair_8"])
+    traced = centroid.Traced(layout.top_cell(), "drain")
+    turn = db.Trans(db.Trans.R180)
+    for spec in centroid.CONDUCTORS:
+        shapes = {}
+        for name in (first, second):
+            net = traced.l2n.probe_net(traced.layers[kit.METAL2], traced.labels(name)[0][1])
+            shapes[name] = traced.l2n.shapes_of_net(net, traced.layers[spec], True).merged()
+        assert (shapes[first].transformed(turn) ^ shapes[second]).is_empty(), spec
+
+
 @pytest.mark.parametrize("path", sorted(path.name for path in (CASES / "centroid").glob("*.json")))
 def test_cases(tmp_path, path):
     spec = case(f"centroid/{path}")

@@ -4,11 +4,13 @@
 
 import pytest
 
+from aloft_cells import kit
 from aloft_cells.generate import make_params
 from aloft_cells.layout.patterns import centroid
 from aloft_cells.params import ParameterError
 from aloft_cells.primitives import hbt_bias_mirror
 from aloft_cells.primitives.hvnmos_tail_mirror import arrangement
+from aloft_cells.rules.ring_and_dummy import read, region
 
 
 def test_bias_mirror_reference_is_the_output_centroid():
@@ -47,3 +49,12 @@ def test_refused(cell, given, name):
     with pytest.raises(ParameterError) as refused:
         make_params(cell, given)
     assert refused.value.name == name
+
+
+@pytest.mark.parametrize("name, units", [("tail_mirror_long", 3 * 13), ("cg_pair_long", 6)])
+def test_long_gate_units_keep_their_own_activ(built, name, units):
+    layout = read(built[name])
+    top = layout.top_cell()
+    channels = region(top, kit.ACTIV) & region(top, kit.GATPOLY)
+    islands = region(top, kit.ACTIV).interacting(channels)
+    assert islands.count() == units

@@ -35,6 +35,14 @@ REFUSED = [
     ("guard_ring", {"width": 0.0, "height": 0.0}, "width"),
     ("hvnmos_tail_mirror", {"ratio": 1}, "ratio"),
     ("hvnmos_tail_mirror", {"ratio": 3}, "ratio"),
+    ("hvnmos_cg_pair", {"units": 0}, "units"),
+    ("hvnmos_cg_pair", {"units": 1}, "units"),
+    ("hvnmos_cg_pair", {"units": 3}, "units"),
+    ("hvnmos_cg_pair", {"length": 0.45}, "length"),
+    ("hvnmos_cg_pair", {"length": 0.995}, "length"),
+    ("hvnmos_cg_pair", {"width": 2.35}, "width"),
+    ("hvnmos_cg_pair", {"kit": "nokit"}, "kit"),
+    ("hvnmos_cg_pair", {"rows": 2}, "rows"),
     ("rppd_load_pair", {"segments": 1}, "segments"),
     ("rppd_load_pair", {"segments": 3}, "segments"),
     ("cmim_array", {"rows": 2, "columns": 2}, "rows"),
@@ -52,7 +60,8 @@ def test_refused_with_parameter_named(cell, given, name):
 
 
 @pytest.mark.parametrize("cell, given", [("hbt_pair_abba", {}), ("hbt_pair_abba", {"units": 48, "rows": 12}),
-                                         ("hbt_pair_abba", {"units": 2}), ("guard_ring", {"width": 4.0, "height": 20.0})])
+                                         ("hbt_pair_abba", {"units": 2}), ("guard_ring", {"width": 4.0, "height": 20.0}),
+                                         ("hvnmos_cg_pair", {"width": 2.4, "length": 1.0}), ("hvnmos_cg_pair", {"units": 6})])
 def test_accepted(cell, given):
     make_params(cell, given)
 
@@ -73,8 +82,14 @@ def test_default_rows_are_squarest_with_four_per_row():
     assert make_params("hbt_pair_abba", {"units": 2}).chosen_rows() == 1
 
 
+@pytest.mark.parametrize("cell", ["hbt_pair_abba", "hvnmos_cg_pair"])
 @pytest.mark.parametrize("units", [1, 3, 5, 97])
-def test_odd_pair_counts_name_the_allowed_ones(units):
+def test_odd_pair_counts_name_the_allowed_ones(cell, units):
     with pytest.raises(ParameterError) as refused:
-        make_params("hbt_pair_abba", {"units": units})
+        make_params(cell, {"units": units})
     assert refused.value.name == "units" and "must be even" in str(refused.value)
+
+
+@pytest.mark.parametrize("units, rows", [(2, 1), (4, 2), (6, 1), (8, 4), (48, 6)])
+def test_cg_pair_rows_are_squarest_with_four_per_row(units, rows):
+    assert make_params("hvnmos_cg_pair", {"units": units}).chosen_rows() == rows
