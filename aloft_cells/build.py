@@ -17,6 +17,13 @@ from aloft_cells.kit import KitError  # noqa: E402
 from aloft_cells.library import jobs as library_jobs  # noqa: E402
 
 
+def tuples(given):
+    """JSON has no tuple, so an array given for a parameter stands for one."""
+    if not isinstance(given, dict):
+        return given
+    return {key: tuple(value) if isinstance(value, list) else value for key, value in given.items()}
+
+
 def main(text):
     try:
         jobs = json.loads(text)
@@ -26,7 +33,7 @@ def main(text):
     failed = 0
     for job in jobs if isinstance(jobs, list) else [jobs]:
         try:
-            generate(job["cell"], job["out"], job.get("params"), job.get("name"))
+            generate(job["cell"], job["out"], tuples(job.get("params")), job.get("name"))
             print(f"wrote {job['out']}")
         except (ParameterError, KitError, KeyError, TypeError) as error:
             print(f"error: {job.get('cell', '?')}: {error}", file=sys.stderr)

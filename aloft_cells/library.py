@@ -8,12 +8,14 @@ CELLS = {
     "hbt_bias_mirror": ("hbt_bias_mirror", {}),
     "hvnmos_tail_mirror": ("hvnmos_tail_mirror", {}),
     "hvnmos_tail_mirror_60": ("hvnmos_tail_mirror", {"ratio": 60}),
+    "hvnmos_mirror_bank": ("hvnmos_mirror_bank", {}),
     "rppd_load_pair": ("rppd_load_pair", {}),
     "cmim_array": ("cmim_array", {}),
 }
 
 # cells that carry matched-group markers, judged by the ring and dummy rule
-MATCHED = ("hbt_pair_abba", "hbt_bias_mirror", "hvnmos_tail_mirror", "hvnmos_tail_mirror_60", "rppd_load_pair", "cmim_array")
+MATCHED = ("hbt_pair_abba", "hbt_bias_mirror", "hvnmos_tail_mirror", "hvnmos_tail_mirror_60", "hvnmos_mirror_bank",
+           "rppd_load_pair", "cmim_array")
 
 
 def jobs(folder):

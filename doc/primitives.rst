@@ -18,8 +18,8 @@ centroids of the groups to within 1 nm.
 
 Sizes are the outer extent of the n-well ring. The signed-off figures below
 come from ``signoff run signoff/primitives.toml`` on the layouts built by
-``make layout``, with C-only extraction. Monte Carlo rows use 40 fixed seeds at
-``tt``.
+``make layout``, with C-only extraction except for the mirror bank (section
+5). Monte Carlo rows use 40 fixed seeds at ``tt``.
 
 1. hbt_pair_abba
 ----------------
@@ -189,7 +189,124 @@ voltage, and it is set by channel-length modulation. At 2.4 V it is 5.9 %
 ratio departure at 1.6 V holds a systematic +2.65 % from the same effect, on
 top of the spread.
 
-5. rppd_load_pair
+5. hvnmos_mirror_bank
+---------------------
+
+Several ``sg13_hv_nmos`` output groups mirrored from one diode-connected
+reference unit, so that every tail and bias of the driver follows the one
+100 µA reference. Two separate mirror cells on one reference would each hold
+a reference unit and split the current between them. The unit, rails,
+ThickGateOx region and trunks are those of ``hvnmos_tail_mirror``. The
+reference unit is at the centre of an odd grid. Every group is placed in pairs
+of slots turned by 180° about the reference, so each group's centroid is the
+reference. The pairs are taken nearest the centre first and dealt to the
+groups in turn, each pair to the group furthest behind its share, so every
+group spreads from the centre to the edge and no group forms a ring around
+another. Free slots and one column at each row end hold dummy units with gate,
+drain and source on ``vss``. Every row carries one Metal3 track per net above
+the units, and every unit shares the reference's gate.
+
+The library cell holds the driver's three groups: the stage-1 tail (1:40,
+4 mA), the stage-2 tail (1:60, 6 mA) and the gain-control interface sink
+(1:2, 200 µA). Its core of 7 rows of 15 slots is placed as below, top row
+first, with ``R`` for the reference, the group number for each output unit
+and ``D`` for a dummy.
+
+::
+
+    22122113222121D
+    222112221222121
+    121112112122212
+    1221222R2221221
+    212221211211121
+    121222122211222
+    D12122231122122
+
+The ports are listed below, for N groups.
+
+=============  ========  ================================================
+Port           Metal     Description
+=============  ========  ================================================
+``ref``        Metal2    reference current in, reference drain and every gate
+``out1`` ...   Metal2    output current of each group, in the order of
+``outN``                 ``ratios``
+``vss``        Metal1    sources, dummies, rails and p+ ring
+``vdd``        Metal1    n-well ring
+=============  ========  ================================================
+
+The parameters are listed below.
+
+==========  ==============  ==============================================
+Parameter   Default         Range
+==========  ==============  ==============================================
+``ratios``  (40, 60, 2)     a tuple of 1 to 9 even counts, each at least 2
+``width``   10 µm           per unit, two fingers, at least 0.6 µm
+``length``  1 µm            at least 1 µm
+``rows``    squarest        odd
+``ring``    0.6, 1.0, 0.6   p+ width, n+ width and n-well to p+ spacing in µm
+==========  ==============  ==============================================
+
+The library cell has 119 units, 16 of them dummies, and measures 83.56 ×
+83.56 µm (6982.3 µm²). The ring's right side keeps the clearance of the
+two-trunk tail mirror, so the cell is wider on the trunk side only.
+
+About 10 mA returns through the source rails, so the bank is extracted with
+wire resistance (``parasitics = "rc"``). The rail drop raises every ratio
+by about 0.4 %.
+
+The ratios are measured by ``benches/mirror_bank.sp`` with a 100 µA reference
+and all three drains on one swept source from 0.5 to 2.7 V. The departure of
+each group from its nominal ratio is judged in the drain window where the
+driver uses it: 1.0 to 1.7 V for the stage-1 tail, 1.7 to 2.7 V for the
+stage-2 tail and 0.5 to 1.0 V for the interface sink. The high limits of the
+tails are the lines of the current budget at ``fast_cold`` (4.3 mA and
+6.4 mA), and the low limits cost at most 0.2 dB of stage gain. The interface
+rows are printed only. The results of ``signoff run signoff/primitives.toml``
+are listed below, with corner figures over ``tt``, ``slow_hot`` and
+``fast_cold`` and mismatch figures as mean ± 3 sigma of 40 samples at ``tt``.
+
+==============================  ===============  ==================================
+Row                             Limit            Result
+==============================  ===============  ==================================
+``bank_tail1_high``             at most 7.5 %    4.29 % at ``fast_cold``, 2.69 to
+                                                 4.29 % over the corners
+``bank_tail1_low``              at least −5 %    −0.35 % at ``slow_hot``
+``bank_tail2_high``             at most 6.7 %    8.98 % at ``fast_cold`` and 7.48 %
+                                                 at ``tt``, missed; 5.96 % at
+                                                 ``slow_hot``
+``bank_tail2_low``              at least −5 %    2.65 % at ``slow_hot``
+``bank_bias_high``              at most 10 %     0.52 % at ``fast_cold`` (stretch)
+``bank_bias_low``               at least −10 %   −6.10 % at ``slow_hot`` (stretch)
+``bank_error1``                 at most 10 %     9.05 % at ``fast_cold`` (stretch)
+``bank_error2``                 at most 10 %     8.98 % at ``fast_cold`` (stretch)
+``bank_error3``                 at most 10 %     9.12 % at ``fast_cold`` (stretch)
+``bank_tail1_high_mismatch``    at most 7.5 %    6.85 % (mean 3.27 %, sigma 1.20 %)
+``bank_tail1_low_mismatch``     at least −5 %    −3.64 % (mean −0.15 %, sigma 1.17 %)
+``bank_tail2_high_mismatch``    at most 6.7 %    10.96 % (mean 7.29 %, sigma
+                                                 1.22 %), missed
+``bank_tail2_low_mismatch``     at least −5 %    −0.37 % (mean 3.22 %, sigma 1.19 %)
+``bank_bias_high_mismatch``     at most 10 %     4.39 % (sigma 1.56 %, stretch)
+``bank_bias_low_mismatch``      at least −10 %   −9.31 % (sigma 1.46 %, stretch)
+==============================  ===============  ==================================
+
+Both misses of the 1:60 group are listed in ``signoff/pending``. At
+``fast_cold`` the stage-2 tail draws 6.54 mA at 2.7 V of drain, 0.14 mA over
+its budget line, while the stage-1 tail stays 0.13 mA under its own, so the
+three groups together draw 10.91 mA against the 10.9 mA planned for them. At
+``tt`` the stage-2 tail drain sits near 2.1 V in the driver, below the top of
+the window. The sigma of every group comes mostly from the single reference
+unit, which all groups share, so their errors move together.
+
+As a hand check, the ratio of the drawn unit at ``l`` = 1 µm and ``tt`` is
+60.47 at 1.2 V and 61.33 at 1.5 V in a schematic run ("Unit characterisation
+of kit devices", section 4). Interpolated to 1.3 V this is 1.26 % above
+nominal. The bench prints 1.64 % for the 1:40 group at 1.3 V (``tail1_pct``
+of ``signoff sim signoff/primitives.toml bank --corner tt``), and 1.28 % with
+the bank extracted C-only (the same command with the bank's ``[[cell]]``
+entry left out). The C-only figure agrees with the hand figure within 0.02 %,
+and the rest is the drop on the source rails.
+
+6. rppd_load_pair
 -----------------
 
 Two matched ``rppd`` legs of equal value, each made of parallel segments. The
@@ -240,7 +357,7 @@ leg difference. A 200-sample run of the schematic with one instance per
 segment (``python -m aloft_cells.analysis.passives``) gives 0.279 %, and the
 40 samples on the extracted layout give 0.246 %.
 
-6. cmim_array
+7. cmim_array
 -------------
 
 Unit ``cap_cmim`` capacitors in a square array, split into two groups placed

@@ -84,3 +84,18 @@ def test_mirror_reference_sits_on_the_output_centroid(built, name, reach, output
 def test_unknown_reach_fails(built):
     with pytest.raises(RuleError):
         centroid.check(built["hbt_bias_mirror"], ["ref", "out"], "gate")
+
+
+@pytest.mark.parametrize("name, ratios", [("hvnmos_mirror_bank", (40, 60, 2)), ("bank_30_60_2", (30, 60, 2)),
+                                          ("bank_20_4", (20, 4))])
+def test_every_bank_group_sits_on_the_reference(built, name, ratios):
+    groups = [f"out{number}" for number in range(1, len(ratios) + 1)]
+    found = centroid.group_centroids(built[name], ["ref", *groups], "drain")
+    reference, count_ref = found["ref"]
+    assert count_ref == 1
+    for group, ratio in zip(groups, ratios):
+        point, count = found[group]
+        assert count == ratio, group
+        assert abs(point[0] - reference[0]) <= 1 and abs(point[1] - reference[1]) <= 1, group
+    passed, line = centroid.check(built[name], ["ref", *groups], "drain")
+    assert passed, line

@@ -2,6 +2,8 @@
 # patterns.py   common-centroid placement patterns
 # ------------------------------------------------------------------
 
+from fractions import Fraction
+
 from ..params import ParameterError, count, even
 
 SWAP = {"A": "B", "B": "A"}
@@ -56,3 +58,28 @@ def centroid(rows, letter):
     if not places:
         raise ValueError(f"no unit {letter} in the pattern")
     return (sum(c for c, _ in places) / len(places), sum(r for _, r in places) / len(places))
+
+
+def about_centre(groups, rows, columns):
+    """Rows of 'R', group letters and 'D': the reference at the centre, every group in pairs turned about it.
+
+    The slots are taken nearest the centre first, a pair at a time, and each
+    pair goes to the group furthest behind its share, so every group spreads
+    from the centre out to the edge instead of forming a ring of its own.
+    """
+    grid = [["D"] * columns for _ in range(rows)]
+    middle = (rows // 2, columns // 2)
+    grid[middle[0]][middle[1]] = "R"
+    places = sorted(((r, c) for r in range(rows) for c in range(columns) if (r, c) < middle),
+                    key=lambda place: ((place[0] - middle[0]) ** 2 * 4 + (place[1] - middle[1]) ** 2, place))
+    pairs = {letter: units // 2 for letter, units in groups}
+    if sum(pairs.values()) > len(places):
+        raise ParameterError("rows", f"{rows} x {columns} slots cannot hold {2 * sum(pairs.values())} units about the centre")
+    dealt = dict.fromkeys(pairs, 0)
+    for r, c in places[: sum(pairs.values())]:
+        letter = min((letter for letter in pairs if dealt[letter] < pairs[letter]),
+                     key=lambda letter: Fraction(2 * dealt[letter] + 1, 2 * pairs[letter]))
+        dealt[letter] += 1
+        grid[r][c] = letter
+        grid[2 * middle[0] - r][2 * middle[1] - c] = letter
+    return ["".join(row) for row in grid]

@@ -8,7 +8,7 @@ from typing import Optional
 import klayout.db as db
 
 from .. import kit, params
-from ..layout import pcells
+from ..layout import patterns, pcells
 from ..layout import ring as rings
 from ..layout import trunks
 from ..layout.draw import Canvas, nm
@@ -46,39 +46,40 @@ class Params:
     def check(self):
         params.kit_name(self.kit)
         params.even("ratio", self.ratio)
-        params.length("width", self.width, 0.6)
-        params.length("length", self.length, 1.0)
-        if self.rows is not None:
-            rows = params.count("rows", self.rows)
-            if rows % 2 == 0:
-                raise params.ParameterError("rows", f"{rows} is even; the reference sits in the middle row")
+        check_unit(self)
         self.grid()
         return self
 
     def grid(self):
-        """(rows, columns): odd, room for the reference and every output, closest to square."""
-        height_per_width = (nm(self.width) / 2 + 5000) / PITCH_X
-        choices = []
-        for rows in ([self.rows] if self.rows else range(1, 2 * self.ratio + 2, 2)):
-            columns = -(-(self.ratio + 1) // rows)
-            columns += 1 - columns % 2
-            if rows * columns >= self.ratio + 1:
-                aspect = max(columns, rows * height_per_width) / min(columns, rows * height_per_width)
-                choices.append((aspect, rows * columns, rows, columns))
-        return min(choices)[2:]
+        return grid(self.ratio + 1, self.width, 2, self.rows)
+
+
+def check_unit(p):
+    """Checks shared by every array of these units: width, length and odd rows."""
+    params.length("width", p.width, 0.6)
+    params.length("length", p.length, 1.0)
+    if p.rows is not None:
+        rows = params.count("rows", p.rows)
+        if rows % 2 == 0:
+            raise params.ParameterError("rows", f"{rows} is even; the reference sits in the middle row")
+
+
+def grid(units, width, tracks, chosen=None):
+    """(rows, columns): odd, room for every unit, closest to square."""
+    height_per_width = (nm(width) / 2 + 5000 + (tracks - 2) * (TRACK + TRACK_GAP)) / PITCH_X
+    choices = []
+    for rows in ([chosen] if chosen else range(1, 2 * units, 2)):
+        columns = -(-units // rows)
+        columns += 1 - columns % 2
+        if rows * columns >= units:
+            aspect = max(columns, rows * height_per_width) / min(columns, rows * height_per_width)
+            choices.append((aspect, rows * columns, rows, columns))
+    return min(choices)[2:]
 
 
 def arrangement(ratio, rows, columns):
     """Rows of 'R', 'O' and 'D': the reference at the centre, outputs in pairs turned about it."""
-    grid = [["D"] * columns for _ in range(rows)]
-    middle = (rows // 2, columns // 2)
-    grid[middle[0]][middle[1]] = "R"
-    places = sorted(((r, c) for r in range(rows) for c in range(columns) if (r, c) < middle),
-                    key=lambda place: ((place[0] - middle[0]) ** 2 * 4 + (place[1] - middle[1]) ** 2, place))
-    for r, c in places[: ratio // 2]:
-        grid[r][c] = "O"
-        grid[2 * middle[0] - r][2 * middle[1] - c] = "O"
-    return ["".join(row) for row in grid]
+    return patterns.about_centre([("O", ratio)], rows, columns)
 
 
 class Unit:
@@ -103,17 +104,27 @@ class Unit:
         return db.Box(self.fingers[0].left, top, self.fingers[1].right, top + STRAP)
 
 
-class TailMirror:
-    def __init__(self, layout, p: Params):
+class MirrorArray:
+    """Units in rows of 'R', output letters and 'D', one Metal3 track per net in every row.
+
+    outputs maps each letter to its drain net; 'ref' carries the reference
+    drain and every gate.
+    """
+
+    def __init__(self, layout, p, rows, outputs):
         self.p = p
         self.unit = Unit(layout, p.width, p.length)
-        rows, columns = p.grid()
-        self.rows = arrangement(p.ratio, rows, columns)
-        self.columns = columns + 2
+        self.rows = rows
+        self.outputs = dict(outputs)
+        self.nets = ["ref", *self.outputs.values()]
+        self.columns = len(rows[0]) + 2
         strap = self.unit.strap
-        self.c_tracks = {"ref": (strap.top + TRACK_OFFSET, strap.top + TRACK_OFFSET + TRACK)}
-        self.c_tracks["out"] = (self.c_tracks["ref"][1] + TRACK_GAP, self.c_tracks["ref"][1] + TRACK_GAP + TRACK)
-        self.pitch_y = self.c_tracks["out"][1] + 300 - RAIL[0]
+        self.c_tracks = {}
+        low = strap.top + TRACK_OFFSET
+        for net in self.nets:
+            self.c_tracks[net] = (low, low + TRACK)
+            low += TRACK + TRACK_GAP
+        self.pitch_y = self.c_tracks[self.nets[-1]][1] + 300 - RAIL[0]
         self.x_left = -self.columns * PITCH_X // 2
         self.y_top = len(self.rows) * self.pitch_y // 2
 
@@ -126,12 +137,14 @@ class TailMirror:
         return self.y_top - (row + 1) * self.pitch_y - RAIL[0]
 
     def trunk(self, net):
-        return trunks.span(self.x_left, ("ref", "out").index(net))
+        return trunks.span(self.x_left, self.nets.index(net))
 
     @property
     def inner_box(self):
-        outer = self.trunk("out")[0] - RING_CLEARANCE
-        return db.Box(outer, -self.y_top - RING_CLEARANCE, -outer, self.y_top + RING_CLEARANCE)
+        """The right side mirrors a two-trunk left side, so more trunks do not widen the empty right margin."""
+        left = self.trunk(self.nets[-1])[0] - RING_CLEARANCE
+        right = RING_CLEARANCE - trunks.span(self.x_left, 1)[0]
+        return db.Box(left, -self.y_top - RING_CLEARANCE, right, self.y_top + RING_CLEARANCE)
 
     # ------------------------------------------------------------------
     # Drawing
@@ -153,13 +166,13 @@ class TailMirror:
                 if role == "D":
                     self.draw_dummy(slot)
                 else:
-                    self.draw_unit(slot, "ref" if role == "R" else "out")
+                    self.draw_unit(slot, "ref" if role == "R" else self.outputs[role])
             end = self.column_x(self.columns - 2) + self.unit.activ.width()
             for net, (low, high) in self.c_tracks.items():
                 left, right = self.trunk(net)
                 row.box(kit.METAL3, left, low, end, high)
                 row.via(2, 3, left, low, right, high)
-        for net in ("ref", "out"):
+        for net in self.nets:
             trunks.draw(canvas, self.trunk(net), self.y_top, net)
         oxide = db.Box(ring.left + RAIL_INSET - OXIDE_MARGIN, -self.y_top - OXIDE_MARGIN // 2,
                        ring.right - RAIL_INSET + OXIDE_MARGIN, self.y_top + OXIDE_MARGIN // 2)
@@ -205,5 +218,6 @@ class TailMirror:
 def build(layout, p: Params, name="hvnmos_tail_mirror"):
     p.check()
     top = layout.create_cell(name)
-    TailMirror(layout, p).draw(top)
+    rows, columns = p.grid()
+    MirrorArray(layout, p, arrangement(p.ratio, rows, columns), {"O": "out"}).draw(top)
     return top

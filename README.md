@@ -12,6 +12,7 @@ The library holds the cells below. Their geometry, ports and signed-off figures 
 | `guard_ring` | p+ substrate ring inside an n-well ring tied to `vdd` | built; LVS by the kit's deck only (see `signoff/pending`) |
 | `hbt_bias_mirror` | 1:5 resistor-ratioed `npn13G2` mirror, reference at the centre | built, signed off |
 | `hvnmos_tail_mirror`, `hvnmos_tail_mirror_60` | 1:30 and 1:60 `sg13_hv_nmos` mirrors, `l` = 1 µm | built, signed off |
+| `hvnmos_mirror_bank` | one `sg13_hv_nmos` reference with 1:40, 1:60 and 1:2 output groups, each common-centroid about it, `l` = 1 µm | built; DRC and LVS clean, the 1:60 group's budget rows open (see `signoff/pending`) |
 | `rppd_load_pair` | two interleaved `rppd` legs of parallel segments, end dummies | built, signed off |
 | `cmim_array` | two common-centroid groups of `cap_cmim` units inside a dummy ring | built, signed off |
 | `vga_driver` | | not built yet, listed in `signoff/pending` |
