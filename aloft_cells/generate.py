@@ -10,8 +10,8 @@ from pathlib import Path
 from .layout.ring import RingSizes
 from .params import ParameterError
 
-PRIMITIVES = ("hbt_pair_abba", "guard_ring", "hbt_bias_mirror", "hvnmos_tail_mirror", "hvnmos_cg_pair", "rppd_load_pair",
-              "cmim_array")
+PRIMITIVES = ("hbt_pair_abba", "guard_ring", "hbt_bias_mirror", "hvnmos_tail_mirror", "hvnmos_mirror_bank",
+              "hvnmos_cg_pair", "rppd_load_pair", "cmim_array")
 
 
 def module(cell):
