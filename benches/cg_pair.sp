@@ -9,7 +9,7 @@ vda   da    0     dc {vdd-0.4}
 vdb   db    0     dc {vdd-0.4}
 ra    sa    0     10k
 rb    sb    0     10k
-xdut  da    db    sa    sb    g     0     vdd   hvnmos_cg_pair
+xdut  da    db    sa    sb    g     g     0     vdd   hvnmos_cg_pair
 
 .control
 op

@@ -443,9 +443,10 @@ By hand, the kit's spread of 1 %·µm over sqrt(W·L) for each unit gives
 -----------------
 
 The matched common-gate ``sg13_hv_nmos`` pair of the driver's gain-control
-interface. Device A (``da``, ``sa``) and device B (``db``, ``sb``) share one
-gate ``g`` and keep separate drains and sources, so each source can take its
-own degeneration resistor. Each device is made of ``units`` units of the
+interface. Device A (``da``, ``ga``, ``sa``) and device B (``db``, ``gb``,
+``sb``) keep separate drains, gates and sources, so each source can take its
+own resistor and each gate its own bias. Tied together, the gates make the
+usual common-gate pair. Each device is made of ``units`` units of the
 tail-mirror unit, one device of two 5 µm fingers sharing its drain. The units
 are placed A B B A in one row. Larger counts take rows of A B B A and B A A B
 as in ``hbt_pair_abba``, with the bottom half turned by 180° about the centre
@@ -454,9 +455,9 @@ centre (pytest compares them on every metal for 8 units a side). Every row
 ends in a dummy unit with gate, drain and source on ``vss`` and has a
 ``ptap1`` rail under it, and one ThickGateOx region covers the array.
 
-The gate and both drains run on Metal3 tracks above each row and the sources on
-Metal3 tracks over the channels. The A nets end on trunks at the left, the B
-nets on trunks at the right, and the gate has a trunk at both sides. Unlike in
+Both gates and both drains run on Metal3 tracks above each row and the sources
+on Metal3 tracks over the channels. The A nets end on trunks at the left and
+the B nets on trunks at the right. Unlike in
 the mirrors, the sources do not join the rail. Their Metal1 strap is kept
 0.22 µm off it, because the rail is wide metal (M1.e). The bulk of both
 devices is the substrate on ``vss``, so the threshold rises with the source
@@ -471,7 +472,8 @@ Port       Metal     Description
 ``db``     Metal2    drains of B
 ``sa``     Metal2    sources of A
 ``sb``     Metal2    sources of B
-``g``      Metal2    common gate, one trunk at each side
+``ga``     Metal2    gates of A
+``gb``     Metal2    gates of B
 ``vss``    Metal1    dummies, rails, p+ ring and the bulk of A and B
 ``vdd``    Metal1    n-well ring
 =========  ========  ================================================
@@ -489,17 +491,16 @@ Parameter   Default      Range
 ==========  ===========  ====================================================
 
 An odd count is refused, because no A B B A row holds it. The width floor
-keeps both source tracks below the gate track. The rows are chosen as the
+keeps both source tracks below the gate tracks. The rows are chosen as the
 squarest allowed array with at least four units a row, so 2 and 6 units a
 side take one row and 4 and 8 units take 2 and 4 rows. The library cell
-(2 units a side) measures 39.56 × 16.66 µm (659.1 µm²), and 8 units a side
-measure 39.56 × 46.96 µm.
+(2 units a side) measures 39.56 × 17.56 µm (694.7 µm²).
 
-``benches/cg_pair.sp`` biases the pair as the interface does. The gate is held
-at ``vdd``/2 by an ideal source, both drains at ``vdd`` − 0.4 V, and each
+``benches/cg_pair.sp`` biases the pair as a common-gate pair. Both gates are
+held at ``vdd``/2 by one ideal source, both drains at ``vdd`` − 0.4 V, and each
 source returns to ground through an ideal 10 kΩ resistor. Besides the drain
 currents, the bench prints the transconductance of the degenerated device,
-G = dI/dV(g), from an AC run at 1 kHz. The nominal figures below come from
+G = dI/dV(g), from an AC run at 1 kHz, where g is the tied gates. The nominal figures below come from
 ``signoff sim signoff/primitives.toml cg_pair --corner CORNER --samples 0``.
 
 =============  ====================  ===========
@@ -518,8 +519,8 @@ The difference of the two drain currents is held by a row of the project, from
 ======================  =================  =====================================
 Row                     Limit              Result
 ======================  =================  =====================================
-``cg_pair_mismatch``    sigma at most      0.178 µA at ``tt`` (40 samples),
-                        0.5 µA             samples from −0.317 to +0.441 µA
+``cg_pair_mismatch``    sigma at most      0.164 µA at ``tt`` (40 samples),
+                        0.5 µA             samples from −0.253 to +0.330 µA
 ======================  =================  =====================================
 
 By hand, a threshold difference between A and B acts as a gate step of the
@@ -527,8 +528,8 @@ opposite sign, so it moves the current difference by G times the threshold
 difference. The VGS difference of two single units (w = 10 µm, l = 1 µm,
 100 µA each) has a sigma of 3.25 mV (Unit characterisation of kit devices,
 section 4). Two units a side divide it by √2 to 2.30 mV, and with G = 69.6 µS
-the hand value is 0.160 µA. The 40 samples give 0.178 µA, whose 95 % interval
-of 0.146 to 0.228 µA holds the hand value. G is below 1/R = 100 µS because
+the hand value is 0.160 µA. The 40 samples give 0.164 µA, whose 95 % interval
+of 0.134 to 0.211 µA holds the hand value. G is below 1/R = 100 µS because
 1/gm and the body effect add to the 10 kΩ, and taking G = 1/R gives 0.230 µA
 as an upper bound. Note that the unit figure was drawn at 100 µA per unit and
 the bench runs 32 µA per unit. The kit's threshold term (7 mV·µm over

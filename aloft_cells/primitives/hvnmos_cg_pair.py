@@ -13,13 +13,13 @@ from ..layout.draw import Canvas
 from ..layout.hvnmos import PITCH_X, RAIL, Unit, draw_oxide, draw_rail
 from ..layout.patterns import allowed_rows, pair_rows
 
-PORTS = ("da", "db", "sa", "sb", "g", "vss", "vdd")
+PORTS = ("da", "db", "sa", "sb", "ga", "gb", "vss", "vdd")
 
 # ------------------------------------------------------------------
 # Wiring plan in nm, relative to the unit's Activ lower-left corner
 # ------------------------------------------------------------------
 
-TRACK = 600             # Metal3 tracks: gate and drains above the strap, sources over the channel
+TRACK = 600             # Metal3 tracks: gates and drains above the strap, sources over the channel
 TRACK_GAP = 300
 TRACK_OFFSET = 340
 SOURCE_TRACK = 300
@@ -48,7 +48,7 @@ class Params:
         self.ring.check()
         return self
 
-    def chosen_rows(self, slot=(PITCH_X, 10100)):
+    def chosen_rows(self, slot=(PITCH_X, 11000)):
         """The squarest allowed array with at least four units a row; slot defaults to the 10 um unit's."""
         width, height = slot
         choices = allowed_rows(self.units)
@@ -68,9 +68,8 @@ class CommonGatePair:
         strap = self.unit.strap
         above = strap.top + TRACK_OFFSET
         step = TRACK + TRACK_GAP
-        self.tracks = {"g": (above, above + TRACK), "da": (above + step, above + step + TRACK),
-                       "db": (above + 2 * step, above + 2 * step + TRACK),
-                       "sa": (SOURCE_TRACK, SOURCE_TRACK + TRACK), "sb": (SOURCE_TRACK + step, SOURCE_TRACK + step + TRACK)}
+        self.tracks = {net: (above + k * step, above + k * step + TRACK) for k, net in enumerate(("ga", "gb", "da", "db"))}
+        self.tracks |= {"sa": (SOURCE_TRACK, SOURCE_TRACK + TRACK), "sb": (SOURCE_TRACK + step, SOURCE_TRACK + step + TRACK)}
         self.pitch_y = self.tracks["db"][1] + 300 - RAIL[0]
         self.rows = pair_rows(p.units, p.chosen_rows((self.unit.pitch, self.pitch_y)))
         self.columns = len(self.rows[0]) + 2
@@ -118,7 +117,7 @@ class CommonGatePair:
                 self.draw_row(canvas.moved(db.Trans(db.Trans.R180)), pattern, self.row_y(r))
         for side in "ab":
             for kind in "dsg":
-                trunks.draw(canvas, self.trunk(kind, side), self.y_top, kind if kind == "g" else kind + side)
+                trunks.draw(canvas, self.trunk(kind, side), self.y_top, kind + side)
         ring = self.inner_box
         draw_oxide(canvas, ring, self.y_top)
         rings.label(canvas, rings.draw(canvas, ring, self.p.ring))
@@ -147,24 +146,18 @@ class CommonGatePair:
         slot.box(kit.METAL2, left, SOURCE_BAR[0], right, high)
         slot.via(2, 3, left, low, right, high)
         unit.wire_drain(slot, self.tracks["d" + side])
-        unit.wire_gate(slot, self.tracks["g"])
+        unit.wire_gate(slot, self.tracks["g" + side])
 
     def draw_tracks(self, row):
-        """Each net's Metal3 track from its trunk across the row; the gate's spans both sides."""
+        """Each net's Metal3 track from its own side's trunk across the row."""
         first = self.column_x(1)
         last = self.column_x(self.columns - 2) + self.unit.activ.width()
         for net, (low, high) in self.tracks.items():
             kind, side = net[0], net[1:]
-            if kind == "g":
-                span = self.trunk("g", "a")[0], self.trunk("g", "b")[1]
-            elif side == "a":
-                span = self.trunk(kind, "a")[0], last
-            else:
-                span = first, self.trunk(kind, "b")[1]
+            span = (self.trunk(kind, "a")[0], last) if side == "a" else (first, self.trunk(kind, "b")[1])
             row.box(kit.METAL3, span[0], low, span[1], high)
-            for trunk_side in ("ab" if kind == "g" else side):
-                left, right = self.trunk(kind, trunk_side)
-                row.via(2, 3, left, low, right, high)
+            left, right = self.trunk(kind, side)
+            row.via(2, 3, left, low, right, high)
 
 
 def build(layout, p: Params, name="hvnmos_cg_pair"):
