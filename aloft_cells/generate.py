@@ -10,7 +10,8 @@ from pathlib import Path
 from .layout.ring import RingSizes
 from .params import ParameterError
 
-PRIMITIVES = ("hbt_pair_abba", "guard_ring", "hbt_bias_mirror", "hvnmos_tail_mirror", "rppd_load_pair", "cmim_array")
+PRIMITIVES = ("hbt_pair_abba", "guard_ring", "hbt_bias_mirror", "hvnmos_tail_mirror", "rppd_load_pair", "cmim_array",
+              "hbt_steering_quad")
 
 
 def module(cell):

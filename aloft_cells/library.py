@@ -10,10 +10,12 @@ CELLS = {
     "hvnmos_tail_mirror_60": ("hvnmos_tail_mirror", {"ratio": 60}),
     "rppd_load_pair": ("rppd_load_pair", {}),
     "cmim_array": ("cmim_array", {}),
+    "hbt_steering_quad": ("hbt_steering_quad", {}),
 }
 
 # cells that carry matched-group markers, judged by the ring and dummy rule
-MATCHED = ("hbt_pair_abba", "hbt_bias_mirror", "hvnmos_tail_mirror", "hvnmos_tail_mirror_60", "rppd_load_pair", "cmim_array")
+MATCHED = ("hbt_pair_abba", "hbt_bias_mirror", "hvnmos_tail_mirror", "hvnmos_tail_mirror_60", "rppd_load_pair", "cmim_array",
+           "hbt_steering_quad")
 
 
 def jobs(folder):

@@ -8,18 +8,20 @@ aloft-cells primitives
 
 The primitives are matched device groups for IHP SG13G2, drawn by the
 generators in ``aloft_cells/primitives`` on top of the kit's own PCells. Every
-group is placed common-centroid, has an alike dummy at both ends of each row,
-and sits inside a double guard ring (a p+ substrate ring inside an n-well ring
-tied to ``vdd``). Every cell is DRC-clean in the kit's KLayout deck and matches
-its schematic in ``schematics/`` in ``signoff run signoff/primitives.toml`` and
-in the kit's own KLayout LVS deck (``make lvs-kit``). ``make check-rings``
-holds every matched group to its ring and end dummies, and pytest holds the
-centroids of the groups to within 1 nm.
+group is placed common-centroid, except the steering quad, whose two sides are
+translates of each other. Every group has an alike dummy at both ends of each
+row and sits inside a double guard ring (a p+ substrate ring inside an n-well
+ring tied to ``vdd``). Every cell is DRC-clean in the kit's KLayout deck and
+matches its schematic in ``schematics/`` in ``signoff run
+signoff/primitives.toml`` and in the kit's own KLayout LVS deck (``make
+lvs-kit``). ``make check-rings`` holds every matched group to its ring and end
+dummies, and pytest holds the centroids of the groups to within 1 nm and the
+two sides of the quad to an exact translate.
 
 Sizes are the outer extent of the n-well ring. The signed-off figures below
 come from ``signoff run signoff/primitives.toml`` on the layouts built by
 ``make layout``, with C-only extraction. Monte Carlo rows use 40 fixed seeds at
-``tt``.
+``tt``, and the quad's mismatch row is run at ``slow_hot`` as well.
 
 1. hbt_pair_abba
 ----------------
@@ -292,3 +294,114 @@ Row                       Limit              Result
 By hand, the kit's spread of 1 %·µm over sqrt(W·L) for each unit gives
 0.056 % for the sigma of the group ratio. A 200-sample run of the schematic
 (``python -m aloft_cells.analysis.passives``) gives 0.059 %.
+
+7. hbt_steering_quad
+--------------------
+
+The two current-steering pairs of stage 1 of ``vga_driver``. Four
+single-instance ``npn13G2`` devices stand in one row as L+ D+ L− D−, the load
+and dump device of side p followed by those of side n. Side n, with its own
+wiring and pins, is side p moved right by two unit slots (17.1 µm at
+``Nx`` = 2), so a linear gradient shifts the load-to-dump ratio of both sides
+alike and cancels in the differential output. Each steering device is its own
+instance, because the kit spreads the area of every instance by 10 % and a
+device written with ``m`` would keep that spread. A dummy unit at each row end
+has collector, base and emitter on ``vss``.
+
+Each load collector runs straight up on a Metal2 column to its pin at the top
+edge of the row, so the stage-1 output carries no track. The dump collectors
+reach a Metal3 track above the row, and the bases reach two Metal3 tracks below
+it, ``bl`` nearer the row. The two emitter plates of a side are joined on Metal2
+to a column between the devices, which ends in its pin at the bottom edge. The
+three shared tracks span both sides whole and end on Metal2 trunks outside the
+four devices (``dump`` and ``bl`` on the left, ``bd`` on the right), so no
+routing to a trunk breaks the translation. The matched-group marker covers the
+four devices up to the ring, and its two halves are the translated cores.
+
+The ports are listed below.
+
+=========  =========  ========================================================
+Port       Metal      Description
+=========  =========  ========================================================
+``cp``     Metal2     collector of L+, stage-1 output of side p, top edge
+``cn``     Metal2     collector of L−, stage-1 output of side n, top edge
+``dump``   Metal2     collectors of D+ and D−, trunk at the left
+``bl``     Metal2     bases of L+ and L−, trunk at the left
+``bd``     Metal2     bases of D+ and D−, trunk at the right
+``ep``     Metal2     emitters of L+ and D+, bottom edge
+``en``     Metal2     emitters of L− and D−, bottom edge
+``vss``    Metal1     p+ ring and dummies
+``vdd``    Metal1     n-well ring
+=========  =========  ========================================================
+
+The parameters are listed below.
+
+===========  ===========  ====================================================
+Parameter    Default      Range
+===========  ===========  ====================================================
+``nx``       2            ``Nx`` of every device, 1 to 10; ``le`` is 0.9 µm
+``ring``     0.6, 1.0,    p+ width, n+ width and n-well to p+ spacing in µm
+             0.6
+===========  ===========  ====================================================
+
+The library cell (``Nx`` = 2) measures 62.16 × 14.20 µm (882.7 µm²); at
+``Nx`` = 1 the cell is 51.06 µm wide. The ``Nx`` = 1 and ``Nx`` = 10 variants
+are clean in the kit's DRC deck as well (its ``run_drc.py`` without density
+rules). With C-only extraction
+(``signoff extract signoff/primitives.toml hbt_steering_quad``) ``cp`` carries
+1.06 fF of wiring and ``cn`` 1.05 fF, of which 0.40 fF is to the emitter
+column of the same side. ``python -m aloft_cells.rules.translation`` checks the
+translation on a generated GDS, layer by layer and net by net.
+
+The rows are measured by ``benches/steering_quad.sp`` with 2 mA sunk from each
+emitter (the side current of the planned 4 mA tail), the load collectors at
+``vdd`` − 0.3 V, ``dump`` at ``vdd``, and the bases at ``vdd`` − 0.4 V ± 95 mV,
+which is +190 mV of steering. The share is the load device's emitter current
+over the side current. The mismatch rows judge the sigma of the L+ minus L−
+collector current over 40 samples. Their limit of 2.4 µA is the plan's steering
+term of 0.07 mV at ``slow_hot`` times the transconductance of one input side,
+1/(re + 12 Ω) with re = 17.2 Ω at 2 mA and 125 °C. The share limit of 99.4 % is
+the same 2.4 µA divided by 0.2 × 2 mA, the ideal sensitivity for a 10 % area
+spread on four devices. The results of ``signoff run signoff/primitives.toml``
+are listed below.
+
+==================================  ===============  ===========================
+Row                                 Limit            Result
+==================================  ===============  ===========================
+``quad_share_p``, ``quad_share_n``  at least 99.4 %  99.78 % at ``tt``, 98.70 %
+                                    (stretch)        at ``slow_hot``, 99.98 % at
+                                                     ``fast_cold``; missed at
+                                                     ``slow_hot``
+``quad_mismatch``                   sigma at most    1.75 µA at ``tt`` (40
+                                    2.4 µA           samples)
+``quad_mismatch_hot``               sigma at most    9.00 µA at ``slow_hot`` (40
+                                    2.4 µA           samples); missed, listed in
+                                                     ``signoff/pending``
+==================================  ===============  ===========================
+
+Referred to the input, 1.75 µA is 0.044 mV at ``tt`` (against 0.02 mV in the
+plan's budget) and 9.00 µA is 0.26 mV at ``slow_hot`` (against 0.07 mV). The
+measured sigma is 1.95 times the ideal estimate 0.2 × 2 mA × share × (1 −
+share) at ``tt`` and 1.75 times at ``slow_hot``, so the share limit is the
+looser of the two. The steering term falls steeply with the steering voltage,
+as listed below. The +190 mV row is the run above, and the others come from
+``signoff sim signoff/primitives.toml quad --corner slow_hot --samples 40 --at
+vsteer=0.22,0.24,0.25``.
+
+================  ==========  ===================
+Steering          Share       Sigma, 40 samples
+================  ==========  ===================
++190 mV           98.70 %     9.00 µA
++220 mV           99.42 %     4.31 µA
++240 mV           99.67 %     2.67 µA
++250 mV           99.75 %     2.12 µA
+================  ==========  ===================
+
+At ``Nx`` = 2 the quad therefore needs about +245 mV of steering at maximum gain
+to hold the plan's term at ``slow_hot``, so the driver's steering range or its
+offset budget must change.
+
+Because the emitters hang on ideal sinks, the bench sets a starting point near
+the expected emitter level. Without it, one of 40 samples at +220 mV lost the
+operating point at ``slow_hot``, and with it the figures above did not change
+in their first four digits.

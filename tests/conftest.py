@@ -17,6 +17,9 @@ sys.path.insert(0, str(ROOT))
 # pair variants built once for the geometry tests: (units, rows)
 PAIRS = [(2, 1), (4, 1), (4, 2), (8, 1), (8, 2), (8, 4), (48, 1), (48, 2), (48, 12)]
 
+# steering-quad Nx built once for the translation tests
+QUADS = [1, 4, 10]
+
 
 def klayout_build(jobs):
     """Run the generators under klayout -zz; returns the finished process."""
@@ -39,7 +42,9 @@ def built(tmp_path_factory):
              {"cell": "rppd_load_pair", "out": str(folder / "rppd_load_pair.gds")},
              {"cell": "rppd_load_pair", "params": {"segments": 8, "width": 1.2}, "out": str(folder / "rppd_load_pair_8.gds")},
              {"cell": "cmim_array", "out": str(folder / "cmim_array.gds")},
-             {"cell": "cmim_array", "params": {"rows": 2, "columns": 4, "unit": 6.0}, "out": str(folder / "cmim_array_2x4.gds")}]
+             {"cell": "cmim_array", "params": {"rows": 2, "columns": 4, "unit": 6.0}, "out": str(folder / "cmim_array_2x4.gds")},
+             {"cell": "hbt_steering_quad", "out": str(folder / "hbt_steering_quad.gds")}]
+    jobs += [{"cell": "hbt_steering_quad", "params": {"nx": nx}, "out": str(folder / f"quad_{nx}.gds")} for nx in QUADS]
     done = klayout_build(jobs)
     assert done.returncode == 0, done.stdout + done.stderr
     return {Path(job["out"]).stem: Path(job["out"]) for job in jobs}

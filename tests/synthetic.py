@@ -103,3 +103,38 @@ def centroid_case(spec, path):
         _label(cell, metal, name, trunk, offset)
     layout.write(str(path))
     return path
+
+
+def _label_point(cell, text):
+    layout = cell.layout()
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each():
+            if shape.is_text() and shape.text_string == text:
+                return shape, shape.text_pos
+    raise KeyError(f"no label {text}")
+
+
+def moved_case(source, spec, path):
+    """A generated layout with the shapes, instance or label at one port label moved by spec['by'] (dbu)."""
+    layout = db.Layout()
+    layout.read(str(source))
+    cell = layout.top_cell()
+    label, point = _label_point(cell, spec["label"])
+    shift = db.Trans(*spec["by"])
+    if spec["move"] == "label":
+        label.transform(shift)
+    elif spec["move"] == "shapes":
+        index = layout.find_layer(*spec["layer"])
+        chosen = [shape for shape in cell.shapes(index).each() if not shape.is_text() and shape.bbox().contains(point)]
+        assert chosen, f"no shape on {spec['layer']} under {spec['label']}"
+        for shape in chosen:
+            shape.transform(shift)
+    elif spec["move"] == "instance":
+        chosen = [inst for inst in cell.each_inst() if inst.cell.basic_name() == "npn13G2"
+                  and inst.bbox().left < point.x < inst.bbox().right]
+        assert len(chosen) == 1, f"{len(chosen)} devices under {spec['label']}"
+        chosen[0].transform(shift)
+    else:
+        raise ValueError(f"unknown move {spec['move']}")
+    layout.write(str(path))
+    return path

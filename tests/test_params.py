@@ -39,6 +39,14 @@ REFUSED = [
     ("rppd_load_pair", {"segments": 3}, "segments"),
     ("cmim_array", {"rows": 2, "columns": 2}, "rows"),
     ("cmim_array", {"rows": 2, "columns": 6}, "rows"),
+    ("hbt_steering_quad", {"nx": 0}, "nx"),
+    ("hbt_steering_quad", {"nx": 11}, "nx"),
+    ("hbt_steering_quad", {"nx": 2.5}, "nx"),
+    ("hbt_steering_quad", {"nx": "2"}, "nx"),
+    ("hbt_steering_quad", {"kit": "nokit"}, "kit"),
+    ("hbt_steering_quad", {"units": 4}, "units"),
+    ("hbt_steering_quad", {"ring": {"spacing": -0.1}}, "spacing"),
+    ("hbt_steering_quad", {"ring": {"p_width": 0.2}}, "p_width"),
     ("nokit_cell", {}, "cell"),
 ]
 
@@ -52,7 +60,8 @@ def test_refused_with_parameter_named(cell, given, name):
 
 
 @pytest.mark.parametrize("cell, given", [("hbt_pair_abba", {}), ("hbt_pair_abba", {"units": 48, "rows": 12}),
-                                         ("hbt_pair_abba", {"units": 2}), ("guard_ring", {"width": 4.0, "height": 20.0})])
+                                         ("hbt_pair_abba", {"units": 2}), ("guard_ring", {"width": 4.0, "height": 20.0}),
+                                         ("hbt_steering_quad", {"nx": 1}), ("hbt_steering_quad", {"nx": 10})])
 def test_accepted(cell, given):
     make_params(cell, given)
 

@@ -48,12 +48,20 @@ class Unit:
 
     def wire(self, slot, collector_track, base_track):
         """Collector up and base down, each through a Metal2 stub to its Metal3 track (y ranges)."""
-        c, b = self.collector, self.base
-        low, high = collector_track
+        self.wire_collector(slot, collector_track)
+        self.wire_base(slot, base_track)
+
+    def wire_collector(self, slot, track, via=True):
+        c = self.collector
+        low, high = track
         slot.via(1, 2, -STUB, c.bottom, STUB, c.top)
         slot.box(kit.METAL2, -STUB, c.bottom, STUB, high)
-        slot.via(2, 3, -STUB, low, STUB, high)
-        low, high = base_track
+        if via:
+            slot.via(2, 3, -STUB, low, STUB, high)
+
+    def wire_base(self, slot, track):
+        b = self.base
+        low, high = track
         slot.via(1, 2, -STUB, b.bottom, STUB, b.top)
         slot.box(kit.METAL2, -STUB, low, STUB, b.top)
         slot.via(2, 3, -STUB, low, STUB, high)

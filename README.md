@@ -14,6 +14,7 @@ The library holds the cells below. Their geometry, ports and signed-off figures 
 | `hvnmos_tail_mirror`, `hvnmos_tail_mirror_60` | 1:30 and 1:60 `sg13_hv_nmos` mirrors, `l` = 1 µm | built, signed off |
 | `rppd_load_pair` | two interleaved `rppd` legs of parallel segments, end dummies | built, signed off |
 | `cmim_array` | two common-centroid groups of `cap_cmim` units inside a dummy ring | built, signed off |
+| `hbt_steering_quad` | four single `npn13G2` in one row, L+ D+ L− D−, side n a translate of side p, end dummies, double guard ring | built; `quad_mismatch_hot` misses at `slow_hot` (see `signoff/pending`) |
 | `vga_driver` | | not built yet, listed in `signoff/pending` |
 
 The datasheet of the primitives is `doc/primitives.rst`, and the mismatch sources of every device are stated in `models/mismatch.md`.
@@ -59,6 +60,7 @@ The Makefile targets are listed below.
 | `make signoff` | `signoff run signoff/primitives.toml` |
 | `make characterise` | unit data of the kit devices into `aloft_cells/analysis/unit_data.json` (about 75 s, outside CI) |
 | `make ft-study` | fT of `npn13G2` by hand against the simulated sweep, for `doc/ft_study.rst` (about 20 s, outside CI) |
+| `python -m aloft_cells.rules.translation build/gds/hbt_steering_quad.gds` | side n of the steering quad against side p moved, on every layer and net |
 | `python -m aloft_cells.analysis.passives` | mismatch of the load pair and capacitor array by hand against Monte Carlo (a few seconds) |
 | `make budgets` | offset, DC level and current budgets of `vga_driver` from the unit data; `python -m aloft_cells.analysis.budgets --compare` also runs the second simulations |
 
