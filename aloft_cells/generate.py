@@ -11,7 +11,7 @@ from .layout.ring import RingSizes
 from .params import ParameterError
 
 PRIMITIVES = ("hbt_pair_abba", "guard_ring", "hbt_bias_mirror", "hvnmos_tail_mirror", "hvnmos_mirror_bank",
-              "hvnmos_cg_pair", "rppd_load_pair", "cmim_array")
+              "hvnmos_cg_pair", "rppd_load_pair", "cmim_array", "hbt_steering_quad")
 
 
 def module(cell):
