@@ -496,7 +496,7 @@ Parameter   Default      Range
 An odd count is refused, because no A B B A row holds it. The width floor
 keeps both source tracks below the gate tracks. The rows are chosen as the
 squarest allowed array with at least four units a row, so 2 and 6 units a
-side take one row and 4 and 8 units take 2 and 4 rows. The library cell
+side take one row and 4 and 8 units take 2 rows. The library cell
 (2 units a side) measures 39.56 × 17.56 µm (694.7 µm²).
 
 ``benches/cg_pair.sp`` biases the pair as a common-gate pair. Both gates are

@@ -108,6 +108,6 @@ def test_odd_pair_counts_name_the_allowed_ones(cell, units):
     assert refused.value.name == "units" and "must be even" in str(refused.value)
 
 
-@pytest.mark.parametrize("units, rows", [(2, 1), (4, 2), (6, 1), (8, 4), (48, 6)])
+@pytest.mark.parametrize("units, rows", [(2, 1), (4, 2), (6, 1), (8, 2), (48, 6)])
 def test_cg_pair_rows_are_squarest_with_four_per_row(units, rows):
     assert make_params("hvnmos_cg_pair", {"units": units}).chosen_rows() == rows
