@@ -6,21 +6,27 @@
 Unit characterisation of kit devices
 =====================================
 
-The offset, headroom and current budgets of ``vga_driver`` are built from the
-figures of single kit devices: the VBE mismatch of an ``npn13G2`` unit pair,
-the VBE of a unit over current and temperature, the drain-voltage dependence of
-an ``sg13_hv_nmos`` 1:60 tail mirror and the mismatch of ``rppd`` against area.
-Every figure on this sheet was produced by one command, which runs ngspice
-with the PDK models through ``aloft_cells/analysis/spice.py`` and writes
+The offset, gain-range, headroom and current budgets of ``vga_driver`` are
+built from the figures of single kit devices: the VBE mismatch of an
+``npn13G2`` unit pair, the VBE of a unit over current and temperature, the
+drain-voltage dependence of an ``sg13_hv_nmos`` 1:60 tail mirror, the mismatch
+of ``rppd`` against area, and the hot unit data of the driver's own operating
+points (the ``Nx`` = 1 unit pair at three corners, the VBE of an ``Nx`` = 1
+unit, and the current split of a single-instance steering pair). Every figure
+on this sheet was produced by one command, which runs ngspice with the PDK
+models through ``aloft_cells/analysis/spice.py`` and writes
 ``aloft_cells/analysis/unit_data.json``::
 
     make characterise
     python -m aloft_cells.analysis.characterise              # the same
-    python -m aloft_cells.analysis.characterise --part pair  # one part: pair, vbe, mirror or rppd
+    python -m aloft_cells.analysis.characterise --part pair  # one part: pair, vbe, mirror, rppd,
+                                                             # unit_pair, unit_vbe or steering
 
-A full run took 60 to 73 s of wall time in four runs on this machine, with
-one ngspice process at a time, and gave the same file each time. It is not part
-of CI. ``unit_data.json`` is generated and committed, and its ``generator`` key
+The last full run (``make characterise``) took 2 min 41 s of wall time on this
+machine with one ngspice process at a time, of which the three new parts took
+41, 0.4 and 58 s. It gave the same file as the runs of the single parts before
+it, and left the figures of the first four parts unchanged. It is not part of
+CI. ``unit_data.json`` is generated and committed, and its ``generator`` key
 names the command.
 
 1. Method
@@ -62,6 +68,21 @@ benches are listed below.
        its own 10 µA source, body terminal at 0 V.
      - ``res_typ_mismatch``, ``res_typ``
      - 2000, and 1
+   * - ``unit_pair``
+     - The ``pair`` bench with ``Nx`` = 1 units at 20.83 µA and 250 µA per
+       unit, at ``tt``, ``slow_hot`` and ``fast_cold``.
+     - ``hbt_typ_mismatch``, ``hbt_wcs_mismatch``, ``hbt_bcs_mismatch``
+     - 2000
+   * - ``unit_vbe``
+     - The ``vbe`` bench with ``Nx`` = 1 units from 5 µA to 2 mA, at the three
+       corners and the four crossings.
+     - ``hbt_typ``, ``hbt_bcs``, ``hbt_wcs``
+     - 1
+   * - ``steering``
+     - Two single ``npn13G2`` instances of one ``Nx`` with joined emitters on
+       an ideal 2 mA tail, stepped over the steering voltage (section 8).
+     - ``hbt_typ``, ``hbt_bcs``, ``hbt_wcs``
+     - 1
 
 The Monte Carlo parts run all samples inside one ngspice process. A control
 loop sets the seed with ``setseed``, redraws every mismatch parameter with
@@ -76,7 +97,18 @@ gave the same samples both times, and the tests repeat a 20-sample pair run
 with the same result. Note that the draws belong to the deck, so two decks with
 the same device order and the same seeds give the same mismatch parameters.
 The four pair runs therefore share their area factors and differ only by the
-operating point.
+operating point, and so do the six runs of ``unit_pair``.
+
+An operating point that ngspice starts from scratch fails now and then on hot
+devices with self-heating, and a change of 1e-16 V in a source can decide it.
+A point or sample that prints nothing is therefore run again in a deck of its
+own with the next of a fixed list of option sets (``gmin`` = 1e-13 S,
+``noopiter``, ``gmin`` = 1e-15 S, ``itl1`` = 500, and two combinations). The
+option sets change the path to the solution, not the solution, and a sample
+drawn again keeps its seed. A point that fails every set fails the part. In the
+last full run one point of the steering part (``Nx`` = 4, ``fast_hot_low``,
+−175 mV) and three samples of ``unit_pair`` at ``slow_hot`` needed the second
+set.
 
 Each σ is the sample standard deviation over N samples. Its 95 % confidence
 interval follows from (N − 1)s²/σ² being chi-square distributed with N − 1
@@ -136,7 +168,7 @@ The architecture (section 2) states 4.0 mV for an ``Nx`` = 1 pair at 60 µA per
 unit in a 2000-sample run. This run gives 4.164 mV, and 4.0 mV lies 1 % below
 the lower end of its 95 % interval. The bench and seeds behind the stated
 figure are not recorded, so the difference could not be traced. The budgets
-read the ``Nx`` = 2 values of this table.
+no longer read this table. They read the ``Nx`` = 1 runs of section 6.
 
 3. VBE over current and temperature
 -----------------------------------
@@ -715,14 +747,408 @@ to both resistors of a pair and leaves the difference unbiased (mean within
 0.04 % in every pair), but absolute resistances from a ``res_typ_mismatch``
 run must not be read as typical values.
 
-6. Reader for the budgets
+6. Unit pairs at the driver's currents and corners
+--------------------------------------------------
+
+The pair bench of section 2 was run with ``Nx`` = 1 units at the two unit
+currents of the driver, 20.83 µA (2 mA a side over 96 input units) and 250 µA
+(3 mA a side over 12 stage-2 units), at ``tt``, ``slow_hot`` and
+``fast_cold``, each in its own mismatch section, over 2000 samples with seeds 1
+to 2000 (``python -m aloft_cells.analysis.characterise --part unit_pair``). The
+results are listed below. The scaled column is the ``tt`` figure of the same
+current multiplied by the ratio of absolute temperatures, and the last column
+is the figure that the budget code used before this part existed: the ``Nx`` =
+2 figure of section 2 at 27 °C (held at 50 µA below 50 µA, interpolated on
+log current above), scaled the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 10 10 16 12 14
+
+   * - Corner
+     - Current
+     - σ
+     - 95 % interval of σ
+     - Mean
+     - ``tt`` scaled
+     - Earlier budget figure
+   * - ``tt``
+     - 20.83 µA
+     - 3.986 mV
+     - 3.867 to 4.114 mV
+     - 0.039 mV
+     - 3.986 mV
+     - 4.003 mV
+   * - ``tt``
+     - 250 µA
+     - 5.021 mV
+     - 4.870 to 5.182 mV
+     - 0.048 mV
+     - 5.021 mV
+     - 4.555 mV
+   * - ``slow_hot``
+     - 20.83 µA
+     - 5.370 mV
+     - 5.208 to 5.542 mV
+     - 0.053 mV
+     - 5.288 mV
+     - 5.310 mV
+   * - ``slow_hot``
+     - 250 µA
+     - 6.670 mV
+     - 6.469 to 6.883 mV
+     - 0.064 mV
+     - 6.660 mV
+     - 6.042 mV
+   * - ``fast_cold``
+     - 20.83 µA
+     - 3.056 mV
+     - 2.965 to 3.154 mV
+     - 0.030 mV
+     - 3.097 mV
+     - 3.109 mV
+   * - ``fast_cold``
+     - 250 µA
+     - 3.815 mV
+     - 3.701 to 3.938 mV
+     - 0.037 mV
+     - 3.900 mV
+     - 3.538 mV
+
+Scaling by absolute temperature holds for the spread itself. At ``slow_hot``
+the scaled figure is 1.5 % (20.83 µA) and 0.1 % (250 µA) below the measured
+one, and at ``fast_cold`` 1.3 % and 2.2 % above it. Because the six runs share
+their area factors, these ratios carry no sampling error of their own. The
+earlier budget figure was 1.1 % low for the input units at ``slow_hot`` but
+9.4 % low for the stage-2 units at every corner, because an ``Nx`` = 1 unit at
+250 µA runs at the current density of an ``Nx`` = 2 unit at 500 µA, where the
+scaled emitter and base resistances add to the spread (section 2). The budget
+now reads these six figures, interpolated on log current and held at the two
+ends.
+
+7. VBE of an ``Nx`` = 1 unit
+----------------------------
+
+The VBE of a diode-connected ``Nx`` = 1 unit was swept from 5 µA to 2 mA in
+fourteen steps, five per decade, at the three corners and the four crossings
+(``python -m aloft_cells.analysis.characterise --part unit_vbe``). The budget
+reads it for the input-pair and stage-2 levels and for the emitter impedance
+of the input pair. Six of the fourteen currents are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 10 10 10 10 10 10
+
+   * - Name
+     - Section
+     - 5 µA
+     - 19.9 µA
+     - 50 µA
+     - 199 µA
+     - 500 µA
+     - 1.99 mA
+   * - ``tt``
+     - ``hbt_typ``, 27 °C
+     - 0.7081 V
+     - 0.7451 V
+     - 0.7703 V
+     - 0.8114 V
+     - 0.8447 V
+     - 0.9229 V
+   * - ``slow_hot``
+     - ``hbt_wcs``, 125 °C
+     - 0.5904 V
+     - 0.6402 V
+     - 0.6743 V
+     - 0.7293 V
+     - 0.7734 V
+     - 0.8744 V
+   * - ``fast_cold``
+     - ``hbt_bcs``, −40 °C
+     - 0.7850 V
+     - 0.8134 V
+     - 0.8328 V
+     - 0.8641 V
+     - 0.8894 V
+     - 0.9481 V
+   * - ``slow_cold``
+     - ``hbt_wcs``, −40 °C
+     - 0.7959 V
+     - 0.8246 V
+     - 0.8445 V
+     - 0.8784 V
+     - 0.9089 V
+     - 0.9922 V
+   * - ``fast_hot_low``
+     - ``hbt_bcs``, 125 °C
+     - 0.5714 V
+     - 0.6211 V
+     - 0.6547 V
+     - 0.7076 V
+     - 0.7475 V
+     - 0.8280 V
+   * - ``passive_slow``
+     - ``hbt_bcs``, 27 °C
+     - 0.7019 V
+     - 0.7388 V
+     - 0.7639 V
+     - 0.8037 V
+     - 0.8347 V
+     - 0.9017 V
+   * - ``passive_fast``
+     - ``hbt_wcs``, 27 °C
+     - 0.7160 V
+     - 0.7532 V
+     - 0.7787 V
+     - 0.8209 V
+     - 0.8566 V
+     - 0.9461 V
+
+At 50 µA the ``Nx`` = 1 unit sits 19 mV above the ``Nx`` = 2 unit of
+section 3 at ``tt``, close to VT·ln 2. At 2 mA the difference is 46 mV, because
+the ohmic drop of the smaller emitter adds to it.
+
+8. Steering pairs
+-----------------
+
+The steering bench holds one steering pair of the driver: two single
+``npn13G2`` instances of one ``Nx`` (the quad ``Nx``), emitters joined on an
+ideal 2 mA sink, the load collector at ``vdd`` − 0.3 V, the dump collector at
+``vdd``, and the bases at ``vdd`` − 0.4 V ± half the steering voltage. The
+steering voltage is the load base minus the dump base and was stepped from
+−250 to +250 mV in 5 mV steps, for ``Nx`` = 1, 2, 4 and 8, at the three
+corners and the four crossings
+(``python -m aloft_cells.analysis.characterise --part steering``). The model's
+own curves are used, so ohmic drop, high injection and self-heating are all
+included. At each step a three-point DC sweep of the tail (±1 %) gives the DC
+collector currents and their slopes, and an AC run at 100 MHz gives the
+small-signal split. The figures stored per step are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Figure
+     - Meaning
+   * - ``fraction``, ``dump``
+     - DC collector current of the load and the dump device over the tail
+   * - ``incremental``, ``incremental_dump``
+     - AC collector current of the load and the dump device over the AC tail
+       current, 100 MHz
+   * - ``static_load``, ``static_dump``
+     - change of each collector current over the change of the tail, DC
+   * - ``emitter_ohm``, ``emitter_ac_ohm``
+     - change of the emitter voltage over the change of the tail, DC and
+       100 MHz
+   * - ``vbe_load_v``
+     - base-emitter voltage of the load device
+
+The gain of stage 1 follows the small-signal split, not the DC one. At full
+steering the dump device carries nearly all of the current, and its emitter
+resistance, which follows 1/``Nx``, holds its emitter impedance far above
+VT/I. The small-signal fraction at −100 and −150 mV is therefore 1.3 to 3.7
+times the DC fraction. The small-signal load fraction is listed below at five
+steering voltages.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 12 12 12 12 12
+
+   * - ``Nx``
+     - Corner
+     - −150 mV
+     - −100 mV
+     - 0
+     - +190 mV
+     - +250 mV
+   * - 1
+     - ``tt``
+     - 0.0698
+     - 0.2219
+     - 0.4947
+     - 0.9750
+     - 0.9946
+   * - 2
+     - ``tt``
+     - 0.0210
+     - 0.1059
+     - 0.4950
+     - 0.9927
+     - 0.9975
+   * - 4
+     - ``tt``
+     - 0.0095
+     - 0.0560
+     - 0.4955
+     - 0.9962
+     - 0.9982
+   * - 8
+     - ``tt``
+     - 0.0059
+     - 0.0369
+     - 0.4963
+     - 0.9973
+     - 0.9985
+   * - 1
+     - ``slow_hot``
+     - 0.1638
+     - 0.2931
+     - 0.4935
+     - 0.9052
+     - 0.9706
+   * - 2
+     - ``slow_hot``
+     - 0.0695
+     - 0.1856
+     - 0.4942
+     - 0.9663
+     - 0.9884
+   * - 4
+     - ``slow_hot``
+     - 0.0360
+     - 0.1184
+     - 0.4949
+     - 0.9823
+     - 0.9928
+   * - 8
+     - ``slow_hot``
+     - 0.0238
+     - 0.0858
+     - 0.4957
+     - 0.9877
+     - 0.9943
+   * - 1
+     - ``fast_cold``
+     - 0.0136
+     - 0.1110
+     - 0.4938
+     - 0.9966
+     - 0.9990
+   * - 2
+     - ``fast_cold``
+     - 0.0037
+     - 0.0393
+     - 0.4941
+     - 0.9988
+     - 0.9994
+   * - 4
+     - ``fast_cold``
+     - 0.0017
+     - 0.0189
+     - 0.4948
+     - 0.9993
+     - 0.9995
+   * - 8
+     - ``fast_cold``
+     - 0.0011
+     - 0.0121
+     - 0.4959
+     - 0.9995
+     - 0.9996
+
+The minimum-gain bound is the steering voltage at which the small-signal
+fraction has fallen 22 dB below its value at the maximum-gain steering, which
+leaves 2 dB of the 20 dB range row for mismatch. It is listed below for
++190 mV at maximum gain, per corner, from the budget code
+(``aloft_cells.analysis.budgets.bounds``). The DC column is the same bound
+from the DC fraction at the worst corner, and the planned column is the
+architecture's figure (section 5.1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 9 9 9 9 9 9 9 9
+
+   * - ``Nx``
+     - ``tt``
+     - ``slow_hot``
+     - ``fast_cold``
+     - ``slow_cold``
+     - ``fast_hot_low``
+     - ``passive_slow``
+     - ``passive_fast``
+     - DC
+     - Planned
+   * - 1
+     - −146.5
+     - −193.9
+     - −109.4
+     - −150.1
+     - −154.8
+     - −126.8
+     - −166.4
+     - −144.0
+     - 
+   * - 2
+     - −110.2
+     - −145.7
+     - −83.3
+     - −105.7
+     - −125.2
+     - −99.5
+     - −120.9
+     - −115.8
+     - −112
+   * - 4
+     - −89.3
+     - −118.7
+     - −68.0
+     - −80.2
+     - −107.9
+     - −83.6
+     - −95.1
+     - −101.5
+     - −100
+   * - 8
+     - −77.6
+     - −103.8
+     - −59.2
+     - −65.8
+     - −98.1
+     - −74.5
+     - −80.7
+     - −94.4
+     - −94
+
+All figures are in mV. ``slow_hot`` is the worst corner at every ``Nx``. The
+planned bounds agree within 4 mV with the DC column, which is how they were
+derived, but the small-signal bounds lie 9 to 30 mV lower (50 mV at
+``Nx`` = 1). With the planned
+−100 mV the range by the curves is 14.3 dB at ``slow_hot`` for ``Nx`` = 2,
+18.4 dB for ``Nx`` = 4 and 21.2 dB for ``Nx`` = 8.
+
+The self-heating of a single instance is large. The model card sets a thermal
+resistance of 3.26 K/mW · (4/``Nx``)^0.9, which is 11.4 K/mW at ``Nx`` = 1 and
+6.1 K/mW at ``Nx`` = 2, so a dump device carrying 2 mA at 1.2 V runs 27 K or
+15 K above the die. Two properties of the simulation follow, and the budget
+code is built around both:
+
+* ngspice's AC result of ``npn13G2`` turns the thermal part of dVBE/dI the
+  wrong way. For an ``Nx`` = 1 unit at 1 mA the emitter slope is 48.5 Ω from a
+  DC step, 64.2 Ω at 100 MHz, 63.9 Ω at 1 GHz and 79.5 Ω at 1 Hz, where it
+  should equal the DC slope
+  (``test_ac_thermal_part_of_npn13g2_has_the_wrong_sign`` in
+  ``tests/test_characterise.py``). The stored AC figures at 100 MHz are
+  therefore isothermal within 0.5 %, and the static slopes are taken from the
+  DC steps.
+* The area factor of the mismatch sections leaves the temperature rise of a
+  device unchanged. The area term of the steering pair therefore takes the
+  isothermal slope (the budget datasheet, section 6). With the DC slope in a
+  development version of the budget code, a 2000-sample Monte Carlo of the
+  pair at ``Nx`` = 1 and ``tt`` came out 38 % above the budget. That run was
+  not kept.
+
+9. Reader for the budgets
 -------------------------
 
 The budget code reads ``unit_data.json`` only through the functions below, in
 ``aloft_cells.analysis.characterise``. Every one raises ``UnitDataError`` on a
 missing or unreadable file, a missing key, a value that is not a finite number,
 a σ or A that is not positive, and a Monte Carlo part with fewer than 200
-samples.
+samples. The sweep readers also refuse a current or VBE that does not rise,
+and the steering reader refuses a curve of the wrong length, a figure outside
+its range (fractions in 0 to 1.05, VBE in 0 to 1.5 V, slopes in 0 to
+10 kΩ), a load fraction that does not rise or a dump fraction that does not
+fall.
 
 .. list-table::
    :header-rows: 1
@@ -750,36 +1176,51 @@ samples.
        2.7 V, for every run of section 4
    * - ``rppd_a_pct_um(data)``
      - A of the pair-difference fit in %·µm
+   * - ``unit_pair_sigma_mv(data)``
+     - {corner: {current in µA: σ of the ``Nx`` = 1 pair VBE difference in
+       mV}} at ``tt``, ``slow_hot`` and ``fast_cold``, each at 20.8333 and 250
+   * - ``unit_vbe_sweep(data)``
+     - {name: [(current in µA, VBE of an ``Nx`` = 1 unit in V)]} from 5 µA to
+       2 mA, under the seven names of section 7
+   * - ``steering_tail_ma(data)``
+     - the tail current of the steering bench in mA
+   * - ``steering_curves(data)``
+     - {(quad ``Nx``, corner): {figure: [value per step]}} for ``Nx`` = 1, 2, 4
+       and 8 under the seven names of section 8, with the steering voltages
    * - ``budget_figures(path)``
      - every result above in one dictionary, under the function names
 
 ``python -m pytest tests/test_characterise.py`` runs the statistics helpers
 against hand and table values, the reader against the cases in
 ``tests/cases/characterise/`` and against every required key removed in turn,
-a 20-sample pair run at 100 µA that must fall inside the 99.9 % band of the
-committed σ, and the ``vbe`` part alone. It took about 1 s.
+20-sample pair runs at 100 µA (``tt``) and 20.83 µA (``slow_hot``) that must
+fall inside the 99.9 % band of the committed σ, a check that samples drawn
+again in a deck of their own keep their seeds, the steering sweep of
+``Nx`` = 8 at ``tt`` against the committed curve, the retry with a stand-in
+for ngspice, the AC check of section 8, and the ``vbe`` part alone. It took
+about 5 s.
 
-7. What was run and what was not
---------------------------------
+10. What was run and what was not
+---------------------------------
 
-Run: the full characterisation four times (twice as ``make characterise``,
-60 to 73 s each, identical figures), and
-``python -m pytest tests/test_characterise.py`` (122 tests, about 1 s). After
-the crossings were added to the ``vbe`` part and the mirror was moved to the
-drawn unit, the two parts were rerun alone in about 25 s::
-
-    python -m aloft_cells.analysis.characterise --part vbe --part mirror
-
-The ``pair`` and ``rppd`` figures are kept from the full runs. The full
-characterisation was not repeated after the change. The added decks took about
-0.1 s each in the rerun, so a full run should still take 60 to 75 s.
+Run: the full characterisation four times before the hot unit data were added
+(twice as ``make characterise``, 60 to 73 s each, identical figures), the
+``vbe`` and ``mirror`` parts again after the crossings were added, the three
+new parts alone, and then the full characterisation once more
+(``make characterise``, 2 min 41 s), which wrote the committed file and
+reproduced every earlier figure. ``python -m pytest tests/test_characterise.py``
+passed (503 tests, about 5 s).
 
 Not run:
 
 * The pair at a fixed VCE. Only the diode-connected bench was run, with VCE
   equal to VBE (0.75 to 0.82 V), close to the 0.77 V of the input pair.
-* Mismatch at the bcs and wcs sections or at other temperatures. Every Monte
-  Carlo part uses the typical mismatch section at 27 °C.
+* Mismatch at the bcs and wcs sections for any device but ``npn13G2``, and
+  the ``Nx`` = 1 pair at the crossings. The other Monte Carlo parts use the
+  typical mismatch section at 27 °C.
+* The steering pair with its load collector on a resistor. The load collector
+  is held at ``vdd`` − 0.3 V at every steering voltage, where the driver's
+  stage-1 output rises towards ``vdd`` at minimum gain.
 * The mirror at the crossings ``slow_cold`` and ``fast_hot_low`` at
   ``l`` = 0.45 µm, and the width sweep at any corner other than ``fast_cold``.
   The mirror was run at ``slow_hot`` and at both crossings at ``l`` = 1 µm, and

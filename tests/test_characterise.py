@@ -8,7 +8,7 @@ import math
 
 import pytest
 
-from aloft_cells.analysis import characterise
+from aloft_cells.analysis import characterise, spice
 from aloft_cells.analysis.characterise import UnitDataError
 from conftest import CASES
 
@@ -118,6 +118,18 @@ def test_committed_data_gives_every_budget_figure():
     assert set(figures["mirror_ratio"]) == set(figures["mirror_change_pct"])
     assert {"tt", "fast_cold", "slow_hot"} <= set(figures["vbe_sweep"])
     assert figures["rppd_a_pct_um"] > 0
+    assert set(figures["unit_pair_sigma_mv"]) == set(characterise.UNIT_PAIR_CORNERS)
+    assert all(set(sigmas) == {20.8333, 250.0} for sigmas in figures["unit_pair_sigma_mv"].values())
+    assert set(figures["unit_vbe_sweep"]) == set(characterise.STEERING_CORNERS)
+    assert set(figures["steering_curves"]) == {(nx, corner) for nx in characterise.STEERING_NX
+                                               for corner in characterise.STEERING_CORNERS}
+    assert figures["steering_tail_ma"] == 2.0
+
+
+def test_committed_hot_pair_grows_with_temperature():
+    sigmas = characterise.unit_pair_sigma_mv(characterise.load())
+    for current in (20.8333, 250.0):
+        assert sigmas["fast_cold"][current] < sigmas["tt"][current] < sigmas["slow_hot"][current]
 
 
 def test_committed_sweeps_agree_with_their_summaries():
@@ -145,6 +157,13 @@ def test_good_case_reads_exactly():
     assert figures["rppd_a_pct_um"] == 2.3
     assert figures["vbe_sweep"]["fast_cold"] == [(20.0, 0.80), (200.0, 0.85), (2000.0, 0.91)]
     assert figures["mirror_ratio"][(1.0, "fast_cold")] == [(0.9, 60.0), (2.4, 64.2)]
+    assert figures["unit_pair_sigma_mv"]["slow_hot"] == {20.8333: 5.4, 250.0: 6.7}
+    assert figures["unit_vbe_sweep"]["fast_hot_low"] == [(5.0, 0.7), (50.0, 0.76), (500.0, 0.83)]
+    assert figures["steering_tail_ma"] == 2.0
+    curve = figures["steering_curves"][(4, "passive_fast")]
+    assert curve["steering_v"] == [-0.2, -0.1, 0.0, 0.1, 0.2]
+    assert curve["incremental"] == [0.02, 0.1, 0.5, 0.9, 0.98]
+    assert curve["emitter_ac_ohm"] == [13.0, 14.0, 26.0, 14.0, 13.0]
 
 
 @pytest.mark.parametrize("name", sorted(path.name for path in READER_CASES.glob("*.json") if path.name != "good.json"))
@@ -187,7 +206,7 @@ def test_every_required_key_missing_raises(tmp_path, path):
 
 def test_fewer_samples_than_the_minimum_raise_and_the_minimum_passes(tmp_path):
     good = json.loads((READER_CASES / "good.json").read_text())
-    for part in ("pair", "rppd"):
+    for part in ("pair", "rppd", "unit_pair"):
         assert good[part]["samples"] == characterise.MINIMUM_SAMPLES
         data = copy.deepcopy(good)
         data[part]["samples"] = characterise.MINIMUM_SAMPLES - 1
@@ -227,6 +246,77 @@ def test_vbe_part_alone_writes_a_partial_file_the_reader_refuses(tmp_path):
             assert vbe == pytest.approx(committed[corner][current], abs=1e-4)
     with pytest.raises(UnitDataError):
         characterise.load(output)
+
+
+def test_hot_pair_run_lands_in_the_band_of_the_committed_sigma(tmp_path):
+    committed = characterise.unit_pair_sigma_mv(characterise.load())["slow_hot"][20.8333]
+    values = characterise.pair_mismatch(characterise.INPUT_UNIT_CURRENT, 1, 20, tmp_path, spice.corner("slow_hot"))
+    assert characterise.within_band(characterise.sigma([value * 1e3 for value in values]), 20, committed)
+
+
+def test_chosen_samples_draw_the_seeds_of_the_full_loop(tmp_path):
+    full = characterise.pair_mismatch(100e-6, 1, 8, tmp_path)
+    found = characterise.retried(lambda options, only: characterise.pair_deck(100e-6, 1, 8, None, options, [6, 2]),
+                                 [6, 2], ["dvbe"], tmp_path, "chosen")
+    assert found[6]["dvbe"] == full[6] and found[2]["dvbe"] == full[2]
+
+
+def test_steering_sweep_repeats_the_committed_curve(tmp_path):
+    committed = characterise.steering_curves(characterise.load())[(8, "tt")]
+    found = characterise.steering_sweep(spice.corner("tt"), 8, tmp_path)
+    assert found["fraction"] == pytest.approx(committed["fraction"], rel=1e-5)
+    assert found["incremental"] == pytest.approx(committed["incremental"], rel=1e-5)
+    assert found["emitter"] == pytest.approx(committed["emitter_ohm"], rel=1e-4)
+
+
+def test_ac_thermal_part_of_npn13g2_has_the_wrong_sign(tmp_path):
+    # the steering part takes its static slopes from DC steps for this reason
+    deck = "\n".join([
+        "* emitter-fed npn13G2 Nx=1 at 1 mA, DC step against AC",
+        spice.header(spice.corner("tt"), devices=("hbt",)).rstrip(),
+        characterise.STEERING_TOLERANCES,
+        "vc c 0 1.8", "vb b 0 1.0", "ie e 0 dc 1m ac 1", "xq c b e 0 npn13G2 Nx=1",
+        ".control", "set numdgt=12",
+        "dc ie 0.99m 1.01m 0.01m", "let static = (v(e)[0] - v(e)[2]) / 0.02m", "print static",
+        "ac lin 1 1 1", "let slow = mag(v(e))", "print slow",
+        "ac lin 1 1e8 1e8", "let steered = mag(v(e))", "print steered",
+        "ac lin 1 1e9 1e9", "let fast = mag(v(e))", "print fast",
+        ".endc", ".end"]) + "\n"
+    found = spice.measure(deck, tmp_path, ["static", "slow", "steered", "fast"], name="thermal")
+    assert found["static"] < 0.9 * found["fast"] and found["slow"] > 1.1 * found["fast"]
+    assert found["steered"] == pytest.approx(found["fast"], rel=0.01)
+
+
+# ------------------------------------------------------------------
+# Retry of points without an operating point
+# ------------------------------------------------------------------
+
+def _printing(missing_by_attempt, calls):
+    """A stand-in for spice.run whose n-th pass prints every asked point except those listed for it."""
+    def run(deck, folder, name="deck", timeout=None, strict=True):
+        assert not strict
+        attempt = len(calls)
+        calls.append(deck)
+        points = deck if deck is not None else range(4)
+        skipped = missing_by_attempt[attempt] if attempt < len(missing_by_attempt) else ()
+        return "\n".join(f"value{point} = {point / 10}" for point in points if point not in skipped) + "\nError: no convergence\n"
+    return run
+
+
+def test_retry_runs_only_the_points_that_printed_nothing(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(spice, "run", _printing([{1, 3}, {3}], calls))
+    found = characterise.retried(lambda options, only: only, list(range(4)), ["value"], tmp_path, "case")
+    assert calls == [None, [1, 3], [3]]
+    assert {point: entry["value"] for point, entry in found.items()} == {0: 0.0, 1: 0.1, 2: 0.2, 3: 0.3}
+
+
+def test_a_point_that_never_prints_fails(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(spice, "run", _printing([{2}] * len(characterise.RETRY_OPTIONS), calls))
+    with pytest.raises(spice.SimulationError, match="no convergence"):
+        characterise.retried(lambda options, only: only, list(range(4)), ["value"], tmp_path, "case")
+    assert len(calls) == len(characterise.RETRY_OPTIONS)
 
 
 def test_too_few_samples_on_the_command_line_are_refused(tmp_path):

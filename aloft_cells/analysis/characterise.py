@@ -16,7 +16,8 @@ from . import spice
 DATA = Path(__file__).with_name("unit_data.json")
 WORK = spice.ROOT / "build" / "characterise"
 COMMAND = "python -m aloft_cells.analysis.characterise"
-PARTS = ("pair", "vbe", "mirror", "rppd")
+PARTS = ("pair", "vbe", "mirror", "rppd", "unit_pair", "unit_vbe", "steering")
+KELVIN = 273.15
 
 SAMPLES = 2000
 MINIMUM_SAMPLES = 200
@@ -40,6 +41,32 @@ GATE_PAIR_LENGTH = 1.0
 RPPD_WIDTHS = [0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0]
 RPPD_SQUARES = 1.0
 RPPD_CURRENT = 10e-6
+
+# driver operating points: 2 mA a side over 96 input units, 3 mA a side over 12 stage-2 units
+INPUT_UNIT_CURRENT = 2e-3 / 96
+STAGE2_UNIT_CURRENT = 3e-3 / 12
+UNIT_PAIR_CURRENTS = [INPUT_UNIT_CURRENT, STAGE2_UNIT_CURRENT]
+UNIT_PAIR_CORNERS = ("tt", "slow_hot", "fast_cold")
+UNIT_SWEEP_CURRENTS = [5e-6 * 10 ** (step / 5) for step in range(14)]
+
+STEERING_CORNERS = ("tt", "slow_hot", "fast_cold", *spice.CROSSINGS)
+STEERING_NX = (1, 2, 4, 8)
+STEERING_TAIL = 2e-3
+STEERING_START, STEERING_STOP, STEERING_STEP = -0.25, 0.25, 0.005
+STEERING_BASE_DROP = 0.40
+LOAD_COLLECTOR_DROP = 0.30
+STEERING_FREQUENCY = 100e6
+TAIL_STEP = 0.01
+STEERING_TOLERANCES = ".options reltol=1e-6 vntol=1e-10 abstol=1e-15"
+STEERING_FIGURES = ("fraction", "dump", "vbe", "static", "staticdump", "emitter", "incremental", "incrementaldump",
+                    "emitterac")
+
+# An operating point started from scratch fails now and then on hot devices
+# (self-heating), and a change of 1e-16 V in a source can decide it. Such points are run again with the next option set, which
+# changes the path to the solution; a gmin of 1e-13 S or less moves no figure
+# by more than a part in 1e8.
+RETRY_OPTIONS = ("", ".options gmin=1e-13", ".options noopiter", ".options gmin=1e-15", ".options itl1=500",
+                 ".options noopiter gmin=1e-13")
 
 
 class UnitDataError(ValueError):
@@ -181,10 +208,21 @@ def significant(value, digits=6):
 # Benches
 # ------------------------------------------------------------------
 
-def monte_carlo(samples, printed):
-    """Control loop over seeds 1..N; each pass redraws every mismatch parameter and prints its figures."""
+def monte_carlo(samples, printed, only=None):
+    """Control loop over seeds 1..N; each pass redraws every mismatch parameter and prints its figures.
+
+    With only, a list of sample indices, just those samples are drawn, each
+    from the same seed as in the full loop.
+    """
     # ngspice refuses seed 0 and falls back to a process-dependent seed, so the seeds start at 1.
     # Every pass drops its plot, because ngspice slows with each plot it keeps.
+    if only is not None:
+        lines = [".control", "set numdgt=12"]
+        for sample in only:
+            lines += [f"setseed {sample + 1}", "mc_source", "op"]
+            lines += [f"let {name}{sample} = {expression}\nprint {name}{sample}" for name, expression in printed]
+            lines.append("destroy all")
+        return "\n".join(lines + [".endc", ".end"]) + "\n"
     lines = "\n".join(f"  let {name}$&sample = {expression}\n  print {name}$&sample" for name, expression in printed)
     return f""".control
 set numdgt=12
@@ -204,20 +242,47 @@ end
 """
 
 
-def pair_deck(current, nx, samples):
-    return (f"* npn13G2 unit pair, Nx={nx}, {current * 1e6:g} uA per unit, Monte Carlo\n"
-            + spice.header(spice.corner("tt"), mismatch=True, devices=("hbt",))
+def retried(build, points, figures, folder, name, timeout=spice.TIMEOUT):
+    """{point: {figure: value}} for every point, a point that printed nothing run again with the next option set.
+
+    build(options, points) gives the deck, in which each point prints every
+    figure as figure<point>; points is None on the first pass, for all.
+    """
+    accepted, output = {}, ""
+    for attempt, options in enumerate(RETRY_OPTIONS):
+        missing = [point for point in points if point not in accepted]
+        if not missing:
+            break
+        output = spice.run(build(options, missing if attempt else None), folder,
+                           name=f"{name}_{attempt}" if attempt else name, timeout=timeout, strict=False)
+        found = spice.figures(output)
+        for point in missing:
+            if all(f"{figure}{point}" in found for figure in figures):
+                accepted[point] = {figure: found[f"{figure}{point}"] for figure in figures}
+    if missing := [point for point in points if point not in accepted]:
+        trouble = spice.trouble(output)
+        raise spice.SimulationError(f"{folder}/{name}: nothing printed at {len(missing)} point(s) after "
+                                    f"{len(RETRY_OPTIONS)} option sets, first {missing[0]}"
+                                    + (f" ({trouble})" if trouble else ""))
+    return accepted
+
+
+def pair_deck(current, nx, samples, corner=None, options="", only=None):
+    corner = corner or spice.corner("tt")
+    return (f"* npn13G2 unit pair, Nx={nx}, {current * 1e6:g} uA per unit, {corner.name}, Monte Carlo\n"
+            + spice.header(corner, mismatch=True, devices=("hbt",))
+            + (f"{options}\n" if options else "")
             + f"i1 0 b1 {current:g}\ni2 0 b2 {current:g}\n"
             + f"xq1 b1 b1 0 0 npn13G2 Nx={nx}\nxq2 b2 b2 0 0 npn13G2 Nx={nx}\n"
-            + monte_carlo(samples, [("dvbe", "v(b1) - v(b2)")]))
+            + monte_carlo(samples, [("dvbe", "v(b1) - v(b2)")], only))
 
 
-def pair_mismatch(current, nx, samples, folder):
+def pair_mismatch(current, nx, samples, folder, corner=None):
     """VBE difference of a diode-connected unit pair, one value per seed, in volts."""
-    name = f"pair_nx{nx}_{current * 1e6:g}u"
-    keys = [f"dvbe{sample}" for sample in range(samples)]
-    found = spice.measure(pair_deck(current, nx, samples), folder, keys, name=name)
-    return [found[key] for key in keys]
+    name = f"pair_nx{nx}_{current * 1e6:g}u" + (f"_{corner.name}" if corner else "")
+    found = retried(lambda options, only: pair_deck(current, nx, samples, corner, options, only),
+                    list(range(samples)), ["dvbe"], folder, name)
+    return [found[sample]["dvbe"] for sample in range(samples)]
 
 
 def vbe_deck(corner, currents, nx=2):
@@ -239,7 +304,7 @@ def vbe_deck(corner, currents, nx=2):
 def vbe_levels(corner, currents, folder, nx=2):
     """[(VBE, collector current)] of diode-connected units at the forced currents."""
     keys = [f"{kind}{index}" for index in range(len(currents)) for kind in ("vbe", "ic")]
-    found = spice.measure(vbe_deck(corner, currents, nx), folder, keys, name=f"vbe_{corner.name}")
+    found = spice.measure(vbe_deck(corner, currents, nx), folder, keys, name=f"vbe_nx{nx}_{corner.name}")
     return [(found[f"vbe{index}"], found[f"ic{index}"]) for index in range(len(currents))]
 
 
@@ -329,6 +394,65 @@ def rppd_resistances(corner, folder, samples=None):
     names = [name for pairs in keys.values() for pair in pairs for name in pair]
     found = spice.measure(rppd_deck(corner, samples), folder, names, name="rppd_mc" if samples else "rppd_nominal")
     return {width: [(found[a], found[b]) for a, b in pairs] for width, pairs in keys.items()}
+
+
+def steering_points():
+    return round((STEERING_STOP - STEERING_START) / STEERING_STEP) + 1
+
+
+def steering_voltage(index):
+    return STEERING_START + index * STEERING_STEP
+
+
+def steering_deck(corner, nx, indices, options=""):
+    """One steering pair on an ideal tail, stepped over the listed points of the steering sweep."""
+    lines = [f"* npn13G2 steering pair, single Nx={nx} instances, {STEERING_TAIL * 1e3:g} mA tail, {corner.name}",
+             spice.header(corner, devices=("hbt",)).rstrip()]
+    lines += [STEERING_TOLERANCES] + ([options] if options else [])
+    lines += [f"vdd vdd 0 {corner.vdd:g}",
+              f"vcm cm 0 {corner.vdd - STEERING_BASE_DROP:g}",
+              "vs s 0 0",
+              "el bl cm s 0 0.5",
+              "ed bd cm s 0 -0.5",
+              f"vl vdd cl {LOAD_COLLECTOR_DROP:g}",
+              "vd vdd cd 0",
+              f"xl cl bl e 0 npn13G2 Nx={nx}",
+              f"xd cd bd e 0 npn13G2 Nx={nx}",
+              f"itail e 0 dc {STEERING_TAIL:g} ac 1"]
+
+    # Every point is a three-point DC sweep of the tail about its value, for the
+    # static figures, and a one-frequency AC run. The static slopes come from
+    # the DC sweep, because ngspice's AC result of the self-heating npn13G2
+    # turns the thermal part of dVBE/dI the wrong way below a few MHz.
+    low, high, step = STEERING_TAIL * (1 - TAIL_STEP), STEERING_TAIL * (1 + TAIL_STEP), STEERING_TAIL * TAIL_STEP
+    span = 2 * step
+    lines += [".control", "set numdgt=12"]
+    for index in indices:
+        lines += [f"alter vs = {steering_voltage(index):.6g}",
+                  f"dc itail {low:.9g} {high:.9g} {step:.9g}",
+                  f"let fraction{index} = i(vl)[1] / {STEERING_TAIL:g}",
+                  f"let dump{index} = i(vd)[1] / {STEERING_TAIL:g}",
+                  f"let vbe{index} = v(bl)[1] - v(e)[1]",
+                  f"let static{index} = (i(vl)[2] - i(vl)[0]) / {span:.9g}",
+                  f"let staticdump{index} = (i(vd)[2] - i(vd)[0]) / {span:.9g}",
+                  f"let emitter{index} = (v(e)[0] - v(e)[2]) / {span:.9g}",
+                  f"print fraction{index} dump{index} vbe{index} static{index} staticdump{index} emitter{index}",
+                  f"ac lin 1 {STEERING_FREQUENCY:g} {STEERING_FREQUENCY:g}",
+                  f"let incremental{index} = mag(i(vl))",
+                  f"let incrementaldump{index} = mag(i(vd))",
+                  f"let emitterac{index} = mag(v(e))",
+                  f"print incremental{index} incrementaldump{index} emitterac{index}",
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def steering_sweep(corner, nx, folder):
+    """{figure: [value per point]} of one steering pair over the steering sweep."""
+    points = list(range(steering_points()))
+    found = retried(lambda options, only: steering_deck(corner, nx, points if only is None else only, options),
+                    points, STEERING_FIGURES, folder, f"steering_nx{nx}_{corner.name}")
+    return {figure: [found[point][figure] for point in points] for figure in STEERING_FIGURES}
 
 
 # ------------------------------------------------------------------
@@ -475,6 +599,84 @@ def part_rppd(samples, work):
     }
 
 
+def part_unit_pair(samples, work):
+    runs = []
+    for name in UNIT_PAIR_CORNERS:
+        corner = spice.corner(name)
+        for current in UNIT_PAIR_CURRENTS:
+            values = [value * 1e3 for value in pair_mismatch(current, 1, samples, work / "unit_pair", corner)]
+            spread = sigma(values)
+            low, high = sigma_interval(spread, samples)
+            runs.append({"corner": name, "section": f"hbt_{corner.hbt}_mismatch", "temp": corner.temp,
+                         "current_ua": significant(current * 1e6), "sigma_mv": significant(spread),
+                         "sigma_low_mv": significant(low), "sigma_high_mv": significant(high),
+                         "mean_mv": significant(mean(values)), "largest_mv": significant(worst(values))})
+
+    # what the typical figure gives when scaled by absolute temperature
+    typical = {run["current_ua"]: (run["sigma_mv"], run["temp"]) for run in runs if run["corner"] == "tt"}
+    for run in runs:
+        spread, temp = typical[run["current_ua"]]
+        run["scaled_mv"] = significant(spread * (run["temp"] + KELVIN) / (temp + KELVIN))
+    return {
+        "bench": "two diode-connected npn13G2 Nx=1 units, each fed by its own ideal current source, emitter and substrate at 0 V",
+        "figure": "VBE difference v(b1) - v(b2)",
+        "nx": 1,
+        "samples": samples,
+        "seeds": [1, samples],
+        "confidence": CONFIDENCE,
+        "runs": runs,
+    }
+
+
+def part_unit_vbe(work):
+    sweeps = []
+    for name in STEERING_CORNERS:
+        corner = spice.corner(name)
+        levels = vbe_levels(corner, UNIT_SWEEP_CURRENTS, work / "unit_vbe", nx=1)
+        sweeps.append({"name": name, "section": f"hbt_{corner.hbt}", "temp": corner.temp,
+                       "current_ua": [significant(current * 1e6, 4) for current in UNIT_SWEEP_CURRENTS],
+                       "vbe_v": [significant(vbe) for vbe, _ in levels],
+                       "collector_ua": [significant(collector * 1e6) for _, collector in levels]})
+    return {
+        "bench": "diode-connected npn13G2 Nx=1 units, one per forced current (collector plus base current)",
+        "nx": 1,
+        "sweeps": sweeps,
+    }
+
+
+def part_steering(work):
+    curves = []
+    for name in STEERING_CORNERS:
+        corner = spice.corner(name)
+        for nx in STEERING_NX:
+            found = steering_sweep(corner, nx, work / "steering")
+            curves.append({"nx": nx, "corner": name, "section": f"hbt_{corner.hbt}", "temp": corner.temp, "vdd": corner.vdd,
+                           "fraction": [significant(value) for value in found["fraction"]],
+                           "dump": [significant(value) for value in found["dump"]],
+                           "incremental": [significant(value) for value in found["incremental"]],
+                           "vbe_load_v": [significant(value) for value in found["vbe"]],
+                           "static_load": [significant(value) for value in found["static"]],
+                           "static_dump": [significant(value) for value in found["staticdump"]],
+                           "emitter_ohm": [significant(value) for value in found["emitter"]],
+                           "incremental_dump": [significant(value) for value in found["incrementaldump"]],
+                           "emitter_ac_ohm": [significant(value) for value in found["emitterac"]]})
+    return {
+        "bench": "two single-instance npn13G2 of the quad Nx, emitters joined on an ideal tail, load collector at "
+                 "vdd - 0.3 V, dump collector at vdd, bases at vdd - 0.4 V +- half the steering voltage",
+        "figures": "fraction and dump: DC collector current over the tail; incremental: |AC load collector current| "
+                   "over the AC tail current at 100 MHz; vbe_load_v: base-emitter voltage of the load device; "
+                   "static_load, static_dump: d(collector current)/d(tail) from a +-1 % DC step of the tail; "
+                   "emitter_ohm: -d(emitter voltage)/d(tail) from the same step; incremental_dump and "
+                   "emitter_ac_ohm: |AC dump collector current| and |AC emitter voltage| over the AC tail current",
+        "tail_ma": significant(STEERING_TAIL * 1e3),
+        "base_drop_v": STEERING_BASE_DROP,
+        "load_drop_v": LOAD_COLLECTOR_DROP,
+        "frequency_hz": STEERING_FREQUENCY,
+        "steering_v": [significant(steering_voltage(point), 4) for point in range(steering_points())],
+        "curves": curves,
+    }
+
+
 # ------------------------------------------------------------------
 # Reader
 # ------------------------------------------------------------------
@@ -520,11 +722,35 @@ def _series(data, key):
     return [float(value) for value in values]
 
 
-def _runs(data, part):
-    runs = _figure(data, part, "runs")
+def _runs(data, part, key="runs"):
+    runs = _figure(data, part, key)
     if not isinstance(runs, list) or not all(isinstance(run, dict) for run in runs):
-        raise UnitDataError(f"unit data {part}.runs is not a list of runs")
+        raise UnitDataError(f"unit data {part}.{key} is not a list of runs")
     return runs
+
+
+def _rising(values, what, sign=1):
+    if any(sign * (later - earlier) <= 0 for earlier, later in zip(values, values[1:])):
+        raise UnitDataError(f"unit data {what} does not {'rise' if sign > 0 else 'fall'}")
+
+
+def _sweeps(data, part, required):
+    sweeps = _figure(data, part, "sweeps")
+    if not isinstance(sweeps, list) or not all(isinstance(sweep, dict) for sweep in sweeps):
+        raise UnitDataError(f"unit data {part}.sweeps is not a list of sweeps")
+    found = {}
+    for sweep in sweeps:
+        name = _name(sweep, "name")
+        currents, levels = _series(sweep, "current_ua"), _series(sweep, "vbe_v")
+        if len(currents) != len(levels):
+            raise UnitDataError(f"unit data {part} sweep {name} holds {len(currents)} currents and {len(levels)} levels")
+        _rising(currents, f"{part} sweep {name} current")
+        _rising(levels, f"{part} sweep {name} VBE")
+        found[name] = list(zip(currents, levels))
+    for name in required:
+        if name not in found:
+            raise UnitDataError(f"unit data {part} has no sweep {name}")
+    return found
 
 
 def load(path=DATA):
@@ -580,20 +806,7 @@ def mirror_change_pct(data):
 
 def vbe_sweep(data):
     """vbe_sweep(data) -> {name: [(current in uA, VBE of an Nx=2 unit in V)]}, 20 uA to 2 mA, at least tt, fast_cold, slow_hot."""
-    sweeps = _figure(data, "vbe", "sweeps")
-    if not isinstance(sweeps, list) or not all(isinstance(sweep, dict) for sweep in sweeps):
-        raise UnitDataError("unit data vbe.sweeps is not a list of sweeps")
-    found = {}
-    for sweep in sweeps:
-        name = _name(sweep, "name")
-        currents, levels = _series(sweep, "current_ua"), _series(sweep, "vbe_v")
-        if len(currents) != len(levels):
-            raise UnitDataError(f"unit data vbe sweep {name} holds {len(currents)} currents and {len(levels)} levels")
-        found[name] = list(zip(currents, levels))
-    for name in ("tt", "fast_cold", "slow_hot"):
-        if name not in found:
-            raise UnitDataError(f"unit data vbe has no sweep {name}")
-    return found
+    return _sweeps(data, "vbe", ("tt", "fast_cold", "slow_hot"))
 
 
 def mirror_ratio(data):
@@ -614,7 +827,66 @@ def rppd_a_pct_um(data):
     return _number(data, "rppd", "fit", "a_pct_um", positive=True)
 
 
-READERS = (vbe_sigma_mv, vbe_v, vbe_sweep, mirror_change_pct, mirror_ratio, rppd_a_pct_um)
+def unit_pair_sigma_mv(data):
+    """unit_pair_sigma_mv(data) -> {corner: {current in uA: 1-sigma VBE difference of an Nx=1 unit pair in mV}},
+    at tt, slow_hot and fast_cold, each at the input-pair and stage-2 unit currents."""
+    _enough_samples(data, "unit_pair")
+    found = {}
+    for run in _runs(data, "unit_pair"):
+        found.setdefault(_name(run, "corner"), {})[_number(run, "current_ua")] = _number(run, "sigma_mv", positive=True)
+    for corner in UNIT_PAIR_CORNERS:
+        for current in UNIT_PAIR_CURRENTS:
+            if significant(current * 1e6) not in found.get(corner, {}):
+                raise UnitDataError(f"unit data unit_pair has no run at {corner}, {current * 1e6:.6g} uA")
+    return found
+
+
+def unit_vbe_sweep(data):
+    """unit_vbe_sweep(data) -> {corner: [(current in uA, VBE of an Nx=1 unit in V)]}, at tt, slow_hot, fast_cold and the crossings."""
+    return _sweeps(data, "unit_vbe", STEERING_CORNERS)
+
+
+def steering_tail_ma(data):
+    """steering_tail_ma(data) -> the tail current of the steering bench in mA."""
+    return _number(data, "steering", "tail_ma", positive=True)
+
+
+# figures of a steering curve and the ceiling of each
+CURVE_CEILINGS = {"fraction": 1.05, "dump": 1.05, "incremental": 1.05, "incremental_dump": 1.05, "static_load": 1.05,
+                  "static_dump": 1.05, "vbe_load_v": 1.5, "emitter_ohm": 1e4, "emitter_ac_ohm": 1e4}
+
+
+def steering_curves(data):
+    """steering_curves(data) -> {(quad Nx, corner): {"steering_v" or a figure of CURVE_CEILINGS: [value per point]}},
+    for quad Nx 1, 2, 4 and 8 at tt, slow_hot, fast_cold and the crossings."""
+    voltages = _series(_figure(data, "steering"), "steering_v")
+    _rising(voltages, "steering.steering_v")
+    found = {}
+    for curve in _runs(data, "steering", "curves"):
+        nx, corner = _number(curve, "nx", positive=True), _name(curve, "corner")
+        if nx != int(nx):
+            raise UnitDataError(f"unit data steering curve at {corner} has Nx = {nx}")
+        entry = {"steering_v": voltages}
+        for figure, ceiling in CURVE_CEILINGS.items():
+            values = _series(curve, figure)
+            if len(values) != len(voltages):
+                raise UnitDataError(f"unit data steering Nx={nx:g} {corner} holds {len(values)} {figure} values "
+                                    f"against {len(voltages)} steering voltages")
+            if not all(0 < value <= ceiling for value in values):
+                raise UnitDataError(f"unit data steering Nx={nx:g} {corner} {figure} leaves 0 to {ceiling:g}")
+            entry[figure] = values
+        _rising(entry["fraction"], f"steering Nx={nx:g} {corner} fraction")
+        _rising(entry["dump"], f"steering Nx={nx:g} {corner} dump fraction", sign=-1)
+        found[(int(nx), corner)] = entry
+    for nx in STEERING_NX:
+        for corner in STEERING_CORNERS:
+            if (nx, corner) not in found:
+                raise UnitDataError(f"unit data steering has no curve for Nx={nx} at {corner}")
+    return found
+
+
+READERS = (vbe_sigma_mv, vbe_v, vbe_sweep, mirror_change_pct, mirror_ratio, rppd_a_pct_um,
+           unit_pair_sigma_mv, unit_vbe_sweep, steering_tail_ma, steering_curves)
 
 
 def budget_figures(path=DATA):
@@ -655,6 +927,24 @@ def report(part, figures):
             print(f"  w = {pair['width_um']:<4g} {pair['nominal_ohm']:>7.1f} ohm  sigma {pair['sigma_pct']:.3f} %"
                   f"  residual {pair['fit_residual_pct']:+.1f} %  mean shift {pair['mean_shift_pct']:+.2f} %")
         print(f"  A = {figures['fit']['a_pct_um']:g} %.um")
+    elif part == "unit_pair":
+        print(f"unit_pair: Nx = 1, {figures['samples']} samples, seeds {figures['seeds'][0]}..{figures['seeds'][1]}")
+        print(f"  {'corner':<10} {'uA':>8} {'sigma mV':>9} {'95 % interval':>17} {'scaled mV':>10} {'mean mV':>8}")
+        for run in figures["runs"]:
+            print(f"  {run['corner']:<10} {run['current_ua']:>8g} {run['sigma_mv']:>9.3f} "
+                  f"{run['sigma_low_mv']:>8.3f}..{run['sigma_high_mv']:<7.3f} {run['scaled_mv']:>10.3f} {run['mean_mv']:>8.3f}")
+    elif part == "unit_vbe":
+        print("unit_vbe: VBE of an Nx = 1 unit at 5 uA and 2 mA")
+        for sweep in figures["sweeps"]:
+            print(f"  {sweep['name']:<13} {sweep['section']:<8} {sweep['temp']:>5g} C  "
+                  f"{sweep['vbe_v'][0]:.4f} V  {sweep['vbe_v'][-1]:.4f} V")
+    elif part == "steering":
+        voltages = figures["steering_v"]
+        shown = [-0.1, 0.0, 0.19]
+        print(f"steering: incremental load fraction at {', '.join(f'{value * 1e3:+g}' for value in shown)} mV")
+        for curve in figures["curves"]:
+            values = [curve["incremental"][voltages.index(value)] for value in shown]
+            print(f"  Nx = {curve['nx']}  {curve['corner']:<13} " + "  ".join(f"{value:.4f}" for value in values))
 
 
 def dump(data):
@@ -667,7 +957,7 @@ def dump(data):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND.removeprefix("python -m "))
     parser.add_argument("--part", action="append", choices=PARTS, help="run this part only (repeatable)")
-    parser.add_argument("--samples", type=int, default=SAMPLES, help="Monte Carlo samples of the pair, mirror and rppd parts")
+    parser.add_argument("--samples", type=int, default=SAMPLES, help="Monte Carlo samples of the pair, mirror, rppd and unit_pair parts")
     parser.add_argument("--output", type=Path, default=DATA)
     parser.add_argument("--work", type=Path, default=WORK)
     options = parser.parse_args(argv)
@@ -684,7 +974,9 @@ def main(argv=None):
             return 1
 
     runners = {"pair": lambda: part_pair(options.samples, options.work), "vbe": lambda: part_vbe(options.work),
-               "mirror": lambda: part_mirror(options.samples, options.work), "rppd": lambda: part_rppd(options.samples, options.work)}
+               "mirror": lambda: part_mirror(options.samples, options.work), "rppd": lambda: part_rppd(options.samples, options.work),
+               "unit_pair": lambda: part_unit_pair(options.samples, options.work), "unit_vbe": lambda: part_unit_vbe(options.work),
+               "steering": lambda: part_steering(options.work)}
     for part in options.part or PARTS:
         start = time.monotonic()
         try:

@@ -97,8 +97,12 @@ def figures(text):
     return found
 
 
-def run(deck, folder, name="deck", timeout=TIMEOUT):
-    """Run one deck in its own folder on one thread; returns ngspice's output."""
+def run(deck, folder, name="deck", timeout=TIMEOUT, strict=True):
+    """Run one deck in its own folder on one thread; returns ngspice's output.
+
+    With strict=False an error inside the run is left to the caller, which
+    must then find every figure it needs in the output.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
@@ -113,12 +117,17 @@ def run(deck, folder, name="deck", timeout=TIMEOUT):
         raise SimulationError(f"{path} ran past {timeout} s") from None
     output = done.stdout + done.stderr
     (folder / f"{name}.out").write_text(output)
+    if strict and (done.returncode != 0 or trouble(output)):
+        raise SimulationError(f"{path}: {trouble(output) or f'exit {done.returncode}'}")
+    return output
+
+
+def trouble(output):
+    """The first line of ngspice output that reports an error, or None."""
     # Warnings that ngspice recovers from (a singular matrix during gmin
     # stepping) are kept; an error, an aborted analysis or a missing file is not.
-    trouble = re.search(r"(?im)^(?!\s*warning).*\b(error|fatal|no such|not found|timestep too small|aborted|cannot|can't)\b.*$", output)
-    if done.returncode != 0 or trouble:
-        raise SimulationError(f"{path}: {trouble[0].strip() if trouble else f'exit {done.returncode}'}")
-    return output
+    found = re.search(r"(?im)^(?!\s*warning).*\b(error|fatal|no such|not found|timestep too small|aborted|cannot|can't)\b.*$", output)
+    return found[0].strip() if found else None
 
 
 def measure(deck, folder, names, name="deck", timeout=TIMEOUT):
