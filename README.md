@@ -57,10 +57,10 @@ The Makefile targets are listed below.
 | `make check-rings` | the guard-ring and end-dummy rule on every cell with a matched group |
 | `make lvs-kit` | the kit's KLayout LVS deck on every cell |
 | `make signoff` | `signoff run signoff/primitives.toml` |
-| `make characterise` | unit data of the kit devices into `aloft_cells/analysis/unit_data.json` (about 75 s, outside CI) |
+| `make characterise` | unit data of the kit devices into `aloft_cells/analysis/unit_data.json` (about 3 min, outside CI) |
 | `make ft-study` | fT of `npn13G2` by hand against the simulated sweep, for `doc/ft_study.rst` (about 20 s, outside CI) |
 | `python -m aloft_cells.analysis.passives` | mismatch of the load pair and capacitor array by hand against Monte Carlo (a few seconds) |
-| `make budgets` | offset, DC level and current budgets of `vga_driver` from the unit data; `python -m aloft_cells.analysis.budgets --compare` also runs the second simulations |
+| `make budgets` | quad `Nx`, steering settings, unit counts, and the offset, gain-range, DC level and current budgets of `vga_driver` from the unit data (`doc/budgets.rst`); `python -m aloft_cells.analysis.budgets --compare` also runs the second simulations (about 10 min) |
 
 Built files go to `build/` and are never committed.
 
