@@ -1,0 +1,63 @@
+# ------------------------------------------------------------------
+# trial.py      trial copy of the driver schematic with wiring load
+# ------------------------------------------------------------------
+
+import argparse
+import sys
+from pathlib import Path
+
+from .schematic import OUTPUT, ROOT
+
+COMMAND = "python -m aloft_cells.driver.trial"
+
+# Internal signal nodes of the top cell, each of which gets a lumped
+# wiring capacitance to vss in the trial copy.
+NODES = ("e1p", "e1n", "c1p", "c1n", "o1p", "o1n", "e2p", "e2n", "outp", "outn")
+
+
+class TrialError(ValueError):
+    pass
+
+
+def loaded(text, farads, nodes=NODES):
+    """The schematic text with one capacitor per node added inside vga_driver."""
+    if not farads > 0:
+        raise TrialError(f"wiring capacitance {farads!r} is not positive")
+    lines = text.splitlines()
+    try:
+        start = next(k for k, line in enumerate(lines) if line.split()[:2] == [".subckt", "vga_driver"])
+        end = next(k for k in range(start, len(lines)) if lines[k].split()[:1] == [".ends"])
+    except StopIteration:
+        raise TrialError("no .subckt vga_driver ... .ends in the schematic") from None
+    body = " ".join(lines[start + 1:end]).split()
+    if missing := [node for node in nodes if node not in body]:
+        raise TrialError(f"vga_driver has no node {', '.join(missing)}")
+    added = [f"Cwire_{node} {node} vss {farads:g}" for node in nodes]
+    return "\n".join(lines[:end] + ["* trial wiring load"] + added + lines[end:]) + "\n"
+
+
+def write(farads, folder, source=OUTPUT):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / "vga_driver.spice"
+    target.write_text(loaded(Path(source).read_text(), farads))
+    return target
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND.removeprefix("python -m "))
+    parser.add_argument("femtofarads", type=float, help="wiring capacitance per node, fF")
+    parser.add_argument("--folder", type=Path, help="default build/trial/NfF")
+    args = parser.parse_args(argv)
+    folder = args.folder or ROOT / "build" / "trial" / f"{args.femtofarads:g}fF"
+    try:
+        target = write(args.femtofarads * 1e-15, folder)
+    except (TrialError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {target}; run signoff sim signoff/driver.toml BENCH --schematic -D schematics={folder.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

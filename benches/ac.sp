@@ -1,0 +1,49 @@
+ac  vga_driver gain, bandwidth and peaking at maximum gain
+* ------------------------------------------------------------------
+* ac.sp         small-signal response at maximum gain, two sources
+* ------------------------------------------------------------------
+* xdut is driven by an ideal differential source; xsrc by the same
+* source through 50 ohm on each side (100 ohm differential).  The
+* input capacitance of one side is read from xdut at 1 GHz.
+
+.param vin = {vdd-1.2}
+
+vdd   vdd   0     dc {vdd}
+iref  0     iref  dc 100u
+iref2 0     iref2 dc 100u
+vc    vctrl 0     dc 1.2
+vcm   cm    0     dc {vin}
+
+vip   inp   cm    dc 0 ac 0.5
+vin_  inn   cm    dc 0 ac -0.5
+xdut  inp   inn   outp  outn  vctrl iref  vdd   0     vga_driver
+
+vsp   sp    cm    dc 0 ac 0.5
+vsn   sn    cm    dc 0 ac -0.5
+rsp   sp    inp2  50
+rsn   sn    inn2  50
+xsrc  inp2  inn2  outp2 outn2 vctrl iref2 vdd   0     vga_driver
+
+* The reference pin starts near its diode voltage, because an ideal current
+* source into an unbiased MOS diode throws the first Newton step out.
+.nodeset v(iref)=1.1 v(iref2)=1.1
+
+.control
+ac dec 50 100e6 100e9
+let gain = db(abs(v(outp) - v(outn)))
+let gain_src = db(abs(v(outp2) - v(outn2)))
+let gain_db = gain[0]
+let peaking_db = vecmax(gain) - gain[0]
+let below = gain - gain[0] + 3
+let below_src = gain_src - gain_src[0] + 3
+meas ac bw when below = 0 fall = 1
+meas ac bw_src when below_src = 0 fall = 1
+let bw_ghz = bw / 1e9
+let bw_src_ghz = bw_src / 1e9
+let cin = -imag(i(vip)) / (2 * pi * frequency * 0.5)
+meas ac cin_at find cin at = 1e9
+let cin_ff = cin_at * 1e15
+let src_db = gain_src[0]
+print gain_db bw_ghz peaking_db bw_src_ghz cin_ff src_db
+.endc
+.end

@@ -1,0 +1,3 @@
+.subckt vga_driver inp inn outp outn vdd vss
+X0 outp inp outn vss npn13g2 nx=1
+.ends
