@@ -14,7 +14,7 @@ SOURCES  = $(shell find aloft_cells -name '*.py')
 CELLS    = $(shell $(PYTHON) -c 'from aloft_cells.library import CELLS; print(*CELLS)')
 MATCHED  = $(shell $(PYTHON) -c 'from aloft_cells.library import MATCHED; print(*MATCHED)')
 
-.PHONY: layout netlists test check-rings lvs-kit signoff characterise ft-study budgets clean
+.PHONY: layout netlists schematics test check-rings lvs-kit signoff characterise ft-study budgets trials clean
 
 # ------------------------------------------------------------------
 # Layout and netlists
@@ -29,6 +29,9 @@ $(GDS)/.built: $(SOURCES)
 
 netlists: layout
 	$(SIGNOFF) extract signoff/primitives.toml
+
+schematics:
+	$(PYTHON) -m aloft_cells.driver.schematic
 
 # ------------------------------------------------------------------
 # Checks
@@ -45,6 +48,7 @@ lvs-kit: layout
 
 signoff: layout
 	$(SIGNOFF) run signoff/primitives.toml
+	$(SIGNOFF) run signoff/driver.toml
 
 # ------------------------------------------------------------------
 # Hand analysis and characterisation, outside CI
@@ -58,6 +62,9 @@ ft-study:
 
 budgets:
 	$(PYTHON) -m aloft_cells.analysis.budgets
+
+trials:
+	$(PYTHON) -m aloft_cells.driver.trials
 
 clean:
 	rm -rf build

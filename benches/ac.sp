@@ -24,9 +24,11 @@ rsp   sp    inp2  50
 rsn   sn    inn2  50
 xsrc  inp2  inn2  outp2 outn2 vctrl iref2 vdd   0     vga_driver
 
-* The reference pin starts near its diode voltage, because an ideal current
-* source into an unbiased MOS diode throws the first Newton step out.
-.nodeset v(iref)=1.1 v(iref2)=1.1
+* Start values near the operating point.  From zero the reference pin and
+* the tails, fed by ideal or mirror current sources, throw the first Newton
+* step so far out that self-heating in the npn13G2 model turns to NaN.
+.nodeset v(iref)=1.1 v(xdut.t1)={vdd-1.97} v(xdut.e1p)={vdd-1.95} v(xdut.e1n)={vdd-1.95} v(xdut.c1p)={vdd-1.2} v(xdut.c1n)={vdd-1.2} v(xdut.mid)={vdd-1.2} v(xdut.ti)=0.9
+.nodeset v(iref2)=1.1 v(xsrc.t1)={vdd-1.97} v(xsrc.e1p)={vdd-1.95} v(xsrc.e1n)={vdd-1.95} v(xsrc.c1p)={vdd-1.2} v(xsrc.c1n)={vdd-1.2} v(xsrc.mid)={vdd-1.2} v(xsrc.ti)=0.9 v(iref2)=1.1
 
 .control
 ac dec 50 100e6 100e9

@@ -13,9 +13,10 @@ vip   inp   cm    dc 0 ac 0.5
 vin_  inn   cm    dc 0 ac -0.5
 xdut  inp   inn   outp  outn  vctrl iref  vdd   0     vga_driver
 
-* The reference pin starts near its diode voltage, because an ideal current
-* source into an unbiased MOS diode throws the first Newton step out.
-.nodeset v(iref)=1.1
+* Start values near the operating point.  From zero the reference pin and
+* the tails, fed by ideal or mirror current sources, throw the first Newton
+* step so far out that self-heating in the npn13G2 model turns to NaN.
+.nodeset v(iref)=1.1 v(xdut.t1)={vdd-1.97} v(xdut.e1p)={vdd-1.95} v(xdut.e1n)={vdd-1.95} v(xdut.c1p)={vdd-1.2} v(xdut.c1n)={vdd-1.2} v(xdut.mid)={vdd-1.2} v(xdut.ti)=0.9
 
 .control
 let gains = vector(3)

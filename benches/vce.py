@@ -20,6 +20,8 @@ COMMON_MODES = (-1.3, -1.2, -1.1)                        # input common mode fro
 DRIVE = 0.2                                              # V peak on each input, opposite phase
 TRANSIENT = ("10p", "12n")                               # step and stop: 1200 points
 TIMEOUT = 1800
+NODESET = ("v(xdut.t1)={vdd-1.97} v(xdut.e1p)={vdd-1.95} v(xdut.e1n)={vdd-1.95} v(xdut.c1p)={vdd-1.2} "
+           "v(xdut.c1n)={vdd-1.2} v(xdut.mid)={vdd-1.2} v(xdut.ti)=0.9")
 
 
 class BenchError(RuntimeError):
@@ -142,7 +144,7 @@ def deck(header, netlist, grouped, vdd):
              f"vip   inp   cm    dc 0 sin(0 {DRIVE} 1g)",
              f"vin_  inn   cm    dc 0 sin(0 {-DRIVE} 1g)",
              "xdut  inp   inn   outp  outn  vctrl iref  vdd   0     " + TOP,
-             ".nodeset v(iref)=1.1",
+             ".nodeset v(iref)=1.1 " + NODESET,
              ".control", "set numdgt=8"]
     # One nested sweep, so every point starts from its neighbour; a fresh
     # operating point for each common mode sometimes fails at tt.

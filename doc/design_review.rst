@@ -14,11 +14,16 @@ degenerated pair with an RC emitter network. The block is assembled only from
 the library's matched primitives, and ``vctrl`` sets the gain through an
 ``sg13_hv_nmos`` interface. No specification limit was eased to close a case.
 
-1. Failing cases
-----------------
+The driver exists as a schematic (``schematics/vga_driver.spice``); its layout
+is not drawn yet. Every run named below was made on the schematic, and the
+rows of ``signoff/driver.toml`` are held on it as ``ROW/schematic`` items. The
+design and its figures are in ``doc/vga_driver.rst``.
 
-The eight failing cases and the test or run that holds each fix are listed
-below, most serious first.
+1. Failing cases of the first round
+-----------------------------------
+
+The eight cases of the first review round and the test or run that holds each
+fix are listed below, most serious first.
 
 .. list-table::
    :header-rows: 1
@@ -34,119 +39,143 @@ below, most serious first.
        ``vctrl`` to loads at ``vdd``. Its HBTs sit at VCE 2.2 to 3.3 V, and the
        gain range falls to about 6 dB below 0.9 V of ``vctrl``.
      - high
-     - No HBT is placed in a branch from near ``vss`` to a ``vdd``-referred
-       node. The interface input is a common-gate ``sg13_hv_nmos`` fed through
-       an rppd (the architecture, section 5.1).
-     - ``vce`` bench over ``vctrl`` at every corner with every HBT of the
-       block probed, and the interface DC sweep test. Not built yet.
+     - The interface holds no HBT. It is an ``sg13_hv_nmos`` pair
+       (``hvnmos_cg_pair``) whose gates are fed from ``vctrl`` and ``vdd``
+       through ``rppd`` dividers, with ``rppd`` loads to ``vdd``.
+     - The ``vce`` bench finds every ``npn13G2`` in the netlist (212 in the
+       schematic) and holds each in DC over ``vctrl`` from 0 to 1.2 V and the
+       input common-mode range, and in a transient with full drive and
+       ``vctrl`` steps, at every corner. ``gain_control`` prints the steering
+       voltage at both ends of ``vctrl``.
    * - 2
      - Tail mirrors at ``l`` = 0.45 µm gain about a third in ratio over drain
        voltage at ff and −40 °C. Supply current reaches 12.1 to 12.8 mA at
        ``fast_cold``, and the margin assumed a VBE of 0.87 V.
      - medium
-     - Every mirror is drawn at ``l`` ≥ 1 µm. Currents are tabled per corner
-       and the DC levels use the model's VBE (the architecture, sections 2,
-       5.3 and 5.4).
-     - ``dc`` bench at ``vctrl`` = 0 and 1.2 V at ``fast_cold``, and the
-       drain-voltage sweep of the tail-mirror characterisation. Not built yet.
+     - Every mirror is drawn at ``l`` = 1 µm, and the tails come from one
+       ``hvnmos_mirror_bank``.
+     - ``dc`` bench at ``vctrl`` = 0 and 1.2 V at every corner (row
+       ``supply_current``), the ``tail_two_to_one`` fault, and the bank's
+       drain-voltage rows in ``signoff/primitives.toml``.
    * - 3
      - Offset budget of 0.9 mV (1σ) with the stage-2 term understated and the
        steering and wiring terms missing. The 40-sample row then fails about
        one time in four.
      - medium
-     - Target σ ≤ 0.7 mV with at most 0.2 mV systematic, 48 input units per
-       side, about 8 stage-2 units and mirrored emitter wiring. Counts are fixed
-       after a 200-sample unit-pair run (the architecture, section 5.5).
-     - Offset budget code against a Monte Carlo run, the ``offset`` rows and
-       ``make mc`` at 300 samples. Not built yet.
+     - 96 ``Nx`` = 1 input units a side, steering well above +190 mV at
+       maximum gain, and targets of 0.7 mV (``tt``) and 0.75 mV
+       (``slow_hot``). The budget is held against Monte Carlo of the whole
+       schematic.
+     - Rows ``offset`` and ``offset_hot`` (40 samples each), ``make budgets
+       --driver`` and the comparison in ``doc/vga_driver.rst``.
    * - 4
      - Bandwidth short at ``slow_hot``, where every pole is slower by 1.23 to
-       1.29. A 13 GHz typical target lands near 10 GHz, and peaking moves at
-       the passive-against-transistor crossings.
+       1.29, and peaking that moves at the passive-against-transistor
+       crossings.
      - medium
-     - Targets are set at ``slow_hot`` (13 dB and 11.5 GHz extracted) with
-       peaking below 0.7 dB everywhere. ``ac`` is run at ``slow_hot`` and at
-       both crossings on every iteration (the architecture, section 5.5).
-     - ``ac`` bench at every corner and the crossing runs of the corner
-       crossing report. Not built yet.
+     - Every sizing trial is judged at ``slow_hot`` on a copy of the schematic
+       with 40 fF of wiring on each internal signal node. The quad ``Nx`` and
+       the stage-2 unit count were chosen by these trials.
+     - ``ac`` bench at every corner (rows ``gain_max``, ``bandwidth``,
+       ``peaking``) and ``make trials`` (``doc/driver_trials.rst``). The
+       crossings are run in the corner-crossing study, which is not done yet.
    * - 5
      - A steering swing of 60 mV gives 20.4 dB of gain range at 27 °C but
        17.4 dB at ``slow_hot`` and 14.9 dB at the fast, hot crossing.
      - medium
-     - The interface swing is at least ±90 mV at the typical corner, because
-       20 dB at 125 °C needs 75 mV after the resistor shift (the
-       architecture, section 5.1).
-     - ``gain_control`` bench at ``slow_hot`` and at the fast, hot crossing.
-       Not built yet.
+     - The interface drives the steering from about −180 to +290 mV at
+       ``slow_hot`` and wider at the other corners.
+     - ``gain_control`` bench at every corner and in 40 samples (rows
+       ``gain_range`` and ``gain_range_mismatch``).
    * - 6
-     - Planted faults that can pass unseen. Rule NW.f (0.24 µm) applies only
-       outside ThickGateOx and misses a zero gap, and an offset sweep narrower
-       than about ±30 mV misses the 18 mV half-emitter shift.
+     - Planted faults that can pass unseen: rule NW.f misses a zero gap and a
+       ring under ThickGateOx, and an offset sweep narrower than about ±30 mV
+       misses the 18 mV half-emitter shift.
      - low
-     - The spacing fault is placed on the HBT pair's ring outside
-       ThickGateOx with a 0.12 µm gap. The offset sweep spans at least
-       ±50 mV, with one fault entry for each offset row (the architecture,
-       section 9).
-     - Planted fault ``ring_spacing`` must fail ``drc`` in ``signoff run
-       signoff/primitives.toml``. The half-emitter entries for ``offset`` and
-       ``offset_nominal`` with the ±50 mV sweep are not built yet.
+     - The spacing fault sits on the HBT pair's ring outside ThickGateOx with
+       a 0.12 µm gap. The offset sweep spans ±60 mV, and the half-emitter
+       fault has one entry for each offset row.
+     - Faults ``ring_spacing`` (``signoff run signoff/primitives.toml``),
+       ``half_emitter_offset`` and ``half_emitter_nominal`` (``signoff run
+       signoff/driver.toml``).
    * - 7
      - The kit's KLayout LVS deck had no owner, because ``signoff`` matches
        layouts with Magic and netgen.
      - low
-     - ``make lvs-kit`` runs the kit's ``run_lvs.py`` on every layout, and a
-       cell that fails it is listed in ``signoff/pending`` (the architecture,
-       sections 1 and 9).
-     - ``make lvs-kit`` on every library cell, run in CI.
+     - ``make lvs-kit`` runs the kit's ``run_lvs.py`` on every library cell.
+     - ``make lvs-kit`` in CI.
    * - 8
      - Output 1 dB compression of 255 to 390 mVpp against the 400 mVpp
-       stretch row, set by RC2 = 100 Ω, 6 mA and the floating 100 Ω load.
+       stretch row.
      - low
-     - None. The load stands for the next stage's input and is fixed by the
-       specification. RC2 and the stage-2 current can be traded within the
-       current budget (the architecture, section 5.5).
-     - ``compression`` bench. Not built yet.
+     - None; the load is the specification's.
+     - ``compression`` bench, not written yet.
 
-2. Found sound
---------------
+2. Cases of the second round
+----------------------------
 
-The signal-path VCE (worst 1.36 V, on the dump devices at full drive in the
-slow, cold crossing), the tail headroom of both stages (at least 0.65 to
-0.8 V at 2.97 V and −40 °C for stage 1), self-heating (at most 4 K per unit)
-and a missing ``iref`` (every tail off, no HBT above 1.3 V) were checked and
-found sound. So were the input noise estimate of about 1.2 nV/√Hz, the 1:5
-bias mirror ratio in 40 samples with at least 0.2 V across the emitter
-resistors, and the tail 2:1 (15.6 mA) and half-emitter (18 mV) faults.
-
-The CI time budget cannot be settled by calculation. It will be measured once
-the first extracted netlist exists.
-
-3. Cases from the second review
--------------------------------
-
-One case was found after the fixes above. It holds for the plan, and the rule
-it sets is carried in the pending list until the driver is built.
+The cases of the second round and the test or run that holds each are listed
+below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 4 32 30 34
 
-   * - Case
-     - Status
+   * - No.
+     - Case
      - Fix
      - Test or run
-   * - Steering mismatch at maximum gain. The 10 % area spread of the
-       single-instance steering devices moves the share of each side's
-       current that reaches the load. At the planned +90 mV of steering this
-       gives 0.42 mV of input offset (1σ) at ``tt``, where 96 % is steered,
-       and 1.03 mV at ``slow_hot``, where 91 % is steered, against 0.05 mV in
-       the plan's budget. The ``offset_nominal`` row has no mismatch, so
-       samples taken only at the typical corner would miss the hot case.
-     - Open for the driver, listed as ``driver:spec:offset``.
-     - At least +190 mV of steering at maximum gain at 125 °C, which brings
-       the term to 0.07 mV at ``slow_hot``, and offset samples at
-       ``slow_hot`` as well as ``tt``.
-     - ``make budgets`` (offset budget per corner, ``--steering 0.19`` for
-       the fix) and ``python -m aloft_cells.analysis.budgets --compare``,
-       whose 200-sample Monte Carlo of both steering pairs gives 12 % (``tt``)
-       and 15 % (``slow_hot``) more load-current spread than the budget.
+   * - 9
+     - The area spread of the single-instance steering devices adds 0.42 mV
+       (1σ) of offset at ``tt`` and 1.03 mV at ``slow_hot`` with +90 mV of
+       steering.
+     - The interface gives +290 mV or more at maximum gain at every corner of
+       the specification, where the term is about 0.03 mV.
+     - Row ``offset_hot`` (40 samples at ``slow_hot``), ``gain_control``
+       (``steer_max_mv``), the quad's rows ``quad_mismatch_hot`` and
+       ``quad_mismatch_driver``, and ``make budgets --driver``.
+   * - 10
+     - The half-emitter fault cannot be drawn by halving ``Nx`` = 1.
+     - Half of one input device's units become dummies with every terminal on
+       ``vss``.
+     - Fault patch ``tests/faults/half_emitter.patch``, entries for
+       ``offset`` and ``offset_nominal``. The driver layout does not exist
+       yet, so the patch changes the schematic writer alone.
+   * - 11
+     - The ``slow_hot`` offset budget of 0.85 mV fails the 40-sample statistic
+       12 % of the time.
+     - Hot unit data measured (``make characterise``), 96 input units, and
+       the stage-2 count chosen against bandwidth and offset together.
+     - Row ``offset_hot``; ``doc/vga_driver.rst`` gives the budget beside the
+       Monte Carlo at both corners. ``make mc`` at 300 samples is not written
+       yet.
+   * - 12
+     - Two mirror cells on one ``iref`` split the reference.
+     - One ``hvnmos_mirror_bank`` holds the reference and the 1:40, 1:60 and
+       1:2 groups (stage-1 tail, stage-2 tail, interface tail).
+     - ``dc`` bench at every corner, fault ``tail_two_to_one``, and the bank
+       in ``signoff/primitives.toml``.
+   * - 13
+     - The minimum-gain bound came from the ideal exponential.
+     - The budget takes both steering settings apart and checks the range by
+       the measured steering curves with 2 dB left for mismatch; the quad is
+       ``Nx`` = 4, whose bound is −119 mV.
+     - ``gain_control`` rows at every corner and in 40 samples; ``make
+       budgets --driver``.
+   * - 14
+     - The input capacitance was underestimated and measured too late.
+     - The ``ac`` bench prints the 100 Ω-source bandwidth and the input
+       capacitance, and both are stretch rows.
+     - Rows ``bandwidth_source`` and ``input_capacitance`` (both missed and
+       listed in ``signoff/pending``), and the hand value of
+       ``python -m aloft_cells.analysis.input_capacitance``.
+   * - 15
+     - Capacitance follows emitter area and matching follows instance count.
+     - Input pair and stage 2 are ``Nx`` = 1 units.
+     - ``make trials``; the quad ``Nx`` was set by bandwidth, because
+       ``Nx`` = 2 at 2 mA loses more to high injection than it gains in
+       collector capacitance.
+   * - 16
+     - No bench measured ``hbt_pair_abba``.
+     - ``benches/pair.sp`` on the extracted cell.
+     - Binding row ``pair_vbe_mismatch`` in ``signoff/primitives.toml``.

@@ -221,6 +221,15 @@ same effect, because the reference drain sits at its gate voltage of about
 stretch rows and are listed in ``signoff/pending``. The sigma rows beside them
 hold the random part alone.
 
+The driver takes its tails from the mirror bank (section 5), whose units and
+drain-voltage behaviour are these. Its budget (``python -m
+aloft_cells.analysis.budgets --driver --steering 0.25 --steering-min -0.18``)
+already carries the systematic error through the measured mirror curves and
+gives at most 11.25 mA of supply current (``fast_cold``). A further 3.5 % on
+both tails, about the 3σ of these rows, adds 0.37 mA (11.62 mA, under the
+12 mA limit) and moves the stage-1 gain by 0.14 to 0.18 dB over the three
+corners, so the miss leaves the driver's rows met.
+
 5. hvnmos_mirror_bank
 ---------------------
 

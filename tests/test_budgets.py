@@ -387,3 +387,13 @@ def test_steering_budget_against_monte_carlo(tmp_path, corner):
     plan = dataclasses.replace(PLAN, steering=0.227)
     budget, simulated = budgets.steering_against_monte_carlo(budgets.Measured(), plan, tmp_path, corner, samples=100)
     budgets.agree(budget, simulated, "steering")
+
+
+def test_driver_plan_takes_the_committed_sizes():
+    from aloft_cells.driver.sizes import SIZES
+
+    plan = budgets.driver_plan()
+    assert (plan.units1, plan.units2, plan.quad_nx) == (SIZES.input_pair.units, SIZES.stage2_pair.units, SIZES.quad_nx)
+    assert (plan.ratio1, plan.ratio2, plan.rc2) == (SIZES.tail1, SIZES.tail2, SIZES.load2.resistance)
+    # four 8 um segments of 1.21 um per leg of the 12 ohm degeneration
+    assert plan.degeneration1_area == pytest.approx(4 * 8.0 * 1.21)

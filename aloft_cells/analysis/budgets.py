@@ -836,6 +836,23 @@ def report(units, plan, pick_quad=True, pick_steering=True, pick_counts=True):
     return "\n".join(lines), flagged, plan
 
 
+def driver_plan(plan=None):
+    """The plan with the sizes of the committed driver schematic (aloft_cells/driver/sizes.py)."""
+    from ..driver.schematic import segment
+    from ..driver.sizes import REFERENCE, SIZES as s
+
+    def area(resistors):
+        width, length = segment(resistors.resistance, resistors.segments, resistors.width)
+        return resistors.segments * width * length
+
+    return dataclasses.replace(plan or Plan(), i_ref=REFERENCE, ratio1=s.tail1, ratio2=s.tail2,
+                               units1=s.input_pair.units, units2=s.stage2_pair.units, quad_nx=s.quad_nx,
+                               rc1=s.load1.resistance, re1=s.degeneration1.resistance, rc2=s.load2.resistance,
+                               re2=s.degeneration2.resistance, load1_area=area(s.load1),
+                               degeneration1_area=area(s.degeneration1), load2_area=area(s.load2),
+                               degeneration2_area=area(s.degeneration2))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Budgets of vga_driver from the measured unit data.")
     parser.add_argument("--steering", type=float, help="steering voltage at maximum gain, V")
@@ -846,10 +863,11 @@ def main(argv=None):
     parser.add_argument("--compare", action="store_true", help="also hold the budgets against the second simulations")
     parser.add_argument("--samples", type=int, default=200, help="Monte Carlo samples of the steering pairs")
     parser.add_argument("--pair-samples", type=int, default=100, help="Monte Carlo samples of the input pair")
+    parser.add_argument("--driver", action="store_true", help="start from the sizes of the committed driver schematic")
     parser.add_argument("--work", default=str(spice.ROOT / "build" / "budgets"))
     args = parser.parse_args(argv)
 
-    plan = Plan()
+    plan = driver_plan() if args.driver else Plan()
     if args.steering is not None:
         plan = dataclasses.replace(plan, steering=args.steering)
     if args.steering_min is not None:
@@ -859,8 +877,8 @@ def main(argv=None):
     if args.units is not None:
         plan = dataclasses.replace(plan, units1=args.units[0], units2=args.units[1])
     units = Measured()
-    text, flagged, plan = report(units, plan, args.quad_nx is None, args.steering is None and args.steering_min is None,
-                                 args.units is None)
+    text, flagged, plan = report(units, plan, args.quad_nx is None and not args.driver,
+                                 args.steering is None and args.steering_min is None, args.units is None and not args.driver)
     print(text)
 
     if args.compare:

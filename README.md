@@ -12,12 +12,12 @@ The library holds the cells below. Their geometry, ports and signed-off figures 
 | `guard_ring` | p+ substrate ring inside an n-well ring tied to `vdd` | built; LVS by the kit's deck only (see `signoff/pending`) |
 | `hbt_bias_mirror` | 1:5 resistor-ratioed `npn13G2` mirror, reference at the centre | built, signed off |
 | `hvnmos_tail_mirror`, `hvnmos_tail_mirror_60` | 1:30 and 1:60 `sg13_hv_nmos` mirrors, `l` = 1 µm | built, signed off |
-| `hvnmos_cg_pair` | common-gate `sg13_hv_nmos` pair, A B B A, separate sources and drains, end dummies | built, signed off |
+| `hvnmos_cg_pair` | matched `sg13_hv_nmos` pair, A B B A, separate gates, sources and drains, end dummies | built, signed off |
 | `hvnmos_mirror_bank` | one `sg13_hv_nmos` reference with 1:40, 1:60 and 1:2 output groups, each common-centroid about it, `l` = 1 µm | built; DRC and LVS clean, the 1:60 group's budget rows open (see `signoff/pending`) |
 | `rppd_load_pair` | two interleaved `rppd` legs of parallel segments, end dummies | built, signed off |
 | `cmim_array` | two common-centroid groups of `cap_cmim` units inside a dummy ring | built, signed off |
 | `hbt_steering_quad` | four single `npn13G2` in one row, L+ D+ L− D−, side n a translate of side p, end dummies, double guard ring | built; `quad_mismatch_hot` misses at `slow_hot` (see `signoff/pending`) |
-| `vga_driver` | | not built yet, listed in `signoff/pending` |
+| `vga_driver` | two-stage steering driver with its gain-control interface, built from the cells above (`schematics/vga_driver.spice`, `doc/vga_driver.rst`) | schematic and benches built, rows held on the schematic; layout not drawn yet (see `signoff/pending`) |
 
 The datasheet of the primitives is `doc/primitives.rst`, and the mismatch sources of every device are stated in `models/mismatch.md`.
 
@@ -59,11 +59,14 @@ The Makefile targets are listed below.
 | `make test` | runs pytest |
 | `make check-rings` | the guard-ring and end-dummy rule on every cell with a matched group |
 | `make lvs-kit` | the kit's KLayout LVS deck on every cell |
-| `make signoff` | `signoff run signoff/primitives.toml` |
+| `make signoff` | `signoff run` on `signoff/primitives.toml` and `signoff/driver.toml` |
 | `make characterise` | unit data of the kit devices into `aloft_cells/analysis/unit_data.json` (about 3 min, outside CI) |
 | `make ft-study` | fT of `npn13G2` by hand against the simulated \|h21\| (extrapolated and crossing), for `doc/ft_study.rst` (under a minute, outside CI) |
 | `python -m aloft_cells.rules.translation build/gds/hbt_steering_quad.gds` | side n of the steering quad against side p moved, on every layer and net |
 | `python -m aloft_cells.analysis.passives` | mismatch of the load pair and capacitor array by hand against Monte Carlo (a few seconds) |
+| `make schematics` | writes `schematics/vga_driver.spice` from `aloft_cells/driver/sizes.py` (pytest fails if the committed file differs) |
+| `make trials` | sizing trials of `vga_driver` on a copy of the schematic with 40 fF of wiring per node, into `doc/driver_trials.rst` (about 30 min, outside CI) |
+| `python -m aloft_cells.analysis.input_capacitance` | input capacitance of `vga_driver` by hand from the operating point of one input unit |
 | `make budgets` | quad `Nx`, steering settings, unit counts, and the offset, gain-range, DC level and current budgets of `vga_driver` from the unit data (`doc/budgets.rst`); `python -m aloft_cells.analysis.budgets --compare` also runs the second simulations (about 10 min) |
 
 Built files go to `build/` and are never committed.
