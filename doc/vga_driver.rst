@@ -180,7 +180,8 @@ at AC ground both ways, hand and bench give 318 fF and 329 fF.
 ---------------------------
 
 The binding rows on the schematic, without wiring capacitance unless named,
-are listed below. The figures come from ``signoff run signoff/driver.toml``.
+are listed below. The figures come from ``signoff run signoff/driver.toml``
+and the wired figures from ``make trials``.
 
 .. list-table::
    :header-rows: 1
@@ -254,11 +255,11 @@ The rows drawn over 40 mismatch samples (seeds 1 to 40) are listed below.
 =======================  ===============  =========================================
 Row                      Limit            Result on the schematic
 =======================  ===============  =========================================
-``offset``               ±3 mV,           −1.40 to +1.66 mV at ``tt``
-                         mean ± 3σ
-``offset_hot``           ±3 mV,           see ``signoff/driver.toml`` run
-                         mean ± 3σ
-``gain_range_mismatch``  ≥ 20 dB in       see ``signoff/driver.toml`` run
+``offset``               ±3 mV,           −1.41 to +1.66 mV at ``tt``
+                         mean ± 3σ        (σ 0.513 mV)
+``offset_hot``           ±3 mV,           −1.97 to +2.31 mV at ``slow_hot``
+                         mean ± 3σ        (σ 0.714 mV)
+``gain_range_mismatch``  ≥ 20 dB in       78.2 to 87.0 dB at ``tt``
                          every sample
 =======================  ===============  =========================================
 

@@ -1,0 +1,31 @@
+noise  vga_driver input-referred noise density at maximum gain
+* ------------------------------------------------------------------
+* noise.sp      noise of the differential output referred to the input
+* ------------------------------------------------------------------
+
+.param vin = {vdd-1.2}
+
+vdd   vdd   0     dc {vdd}
+iref  0     iref  dc 100u
+vc    vctrl 0     dc 1.2
+vcm   cm    0     dc {vin}
+vid   dp    0     dc 0 ac 1
+edp   inp   cm    dp 0  0.5
+edn   inn   cm    dp 0 -0.5
+xdut  inp   inn   outp  outn  vctrl iref  vdd   0     vga_driver
+
+* Start values near the operating point.  From zero the reference pin and
+* the tails, fed by ideal or mirror current sources, throw the first Newton
+* step so far out that self-heating in the npn13G2 model turns to NaN.
+.nodeset v(iref)=1.1 v(xdut.t1)={vdd-1.97} v(xdut.e1p)={vdd-1.95} v(xdut.e1n)={vdd-1.95} v(xdut.c1p)={vdd-1.2} v(xdut.c1n)={vdd-1.2} v(xdut.mid)={vdd-1.2} v(xdut.ti)=0.9
+
+.control
+noise v(outp, outn) vid dec 10 100meg 10g
+setplot noise1
+meas noise density find inoise_spectrum at = 1e9
+meas noise output find onoise_spectrum at = 1e9
+let vn_nv_rthz = density * 1e9
+let output_nv_rthz = output * 1e9
+print vn_nv_rthz output_nv_rthz
+.endc
+.end
