@@ -14,7 +14,7 @@ SOURCES  = $(shell find aloft_cells -name '*.py')
 CELLS    = $(shell $(PYTHON) -c 'from aloft_cells.library import CELLS; print(*CELLS)')
 MATCHED  = $(shell $(PYTHON) -c 'from aloft_cells.library import MATCHED; print(*MATCHED)')
 
-.PHONY: layout netlists schematics test check-rings lvs-kit signoff characterise ft-study budgets trials clean
+.PHONY: layout netlists schematics test check-rings lvs-kit signoff characterise ft-study budgets trials mc clean
 
 # ------------------------------------------------------------------
 # Layout and netlists
@@ -65,6 +65,9 @@ budgets:
 
 trials:
 	$(PYTHON) -m aloft_cells.driver.trials
+
+mc: layout
+	$(PYTHON) -m aloft_cells.analysis.monte_carlo
 
 clean:
 	rm -rf build

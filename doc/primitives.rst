@@ -630,6 +630,8 @@ Row                                 Limit            Result
 ``quad_mismatch_hot``               sigma at most    9.00 µA at ``slow_hot`` (40
                                     2.4 µA           samples); missed, listed in
                                                      ``signoff/pending``
+``quad_mismatch_driver``            sigma at most    2.12 µA at ``slow_hot`` and
+                                    2.4 µA           +250 mV (40 samples)
 ==================================  ===============  ===========================
 
 Referred to the input, 1.75 µA is 0.044 mV at ``tt`` (against 0.02 mV in the
@@ -651,8 +653,10 @@ Steering          Share       Sigma, 40 samples
 ================  ==========  ===================
 
 At ``Nx`` = 2 the quad therefore needs about +245 mV of steering at maximum gain
-to hold the plan's term at ``slow_hot``, so the driver's steering range or its
-offset budget must change.
+to hold the plan's term at ``slow_hot``. The driver's interface gives at least
++290 mV there (``doc/vga_driver.rst``, section 3), so the row
+``quad_mismatch_driver`` holds the same limit at +250 mV. The missed row at
++190 mV keeps its limit and stays listed.
 
 Because the emitters hang on ideal sinks, the bench sets a starting point near
 the expected emitter level. Without it, one of 40 samples at +220 mV lost the
