@@ -20,12 +20,10 @@ xdut  inp   inn   outp  outn  vctrl iref  vdd   0     vga_driver
 .nodeset v(iref)=1.1 v(xdut.t1)={vdd-1.97} v(xdut.e1p)={vdd-1.95} v(xdut.e1n)={vdd-1.95} v(xdut.c1p)={vdd-1.2} v(xdut.c1n)={vdd-1.2} v(xdut.mid)={vdd-1.2} v(xdut.ti)=0.9
 
 .control
-noise v(outp, outn) vid dec 10 100meg 10g
+noise v(outp, outn) vid lin 1 1e9 1e9
 setplot noise1
-meas noise density find inoise_spectrum at = 1e9
-meas noise output find onoise_spectrum at = 1e9
-let vn_nv_rthz = density * 1e9
-let output_nv_rthz = output * 1e9
+let vn_nv_rthz = inoise_spectrum * 1e9
+let output_nv_rthz = onoise_spectrum * 1e9
 print vn_nv_rthz output_nv_rthz
 .endc
 .end

@@ -77,8 +77,10 @@ fix are listed below, most serious first.
        with 40 fF of wiring on each internal signal node. The quad ``Nx`` and
        the stage-2 unit count were chosen by these trials.
      - ``ac`` bench at every corner (rows ``gain_max``, ``bandwidth``,
-       ``peaking``) and ``make trials`` (``doc/driver_trials.rst``). The
-       crossings are run in the corner-crossing study, which is not done yet.
+       ``peaking``), ``make trials`` (``doc/driver_trials.rst``) and the
+       crossings on the schematic (``python -m aloft_cells.analysis.crossings``,
+       ``doc/corner_crossings.rst``). The crossings on the extracted layout
+       wait for the layout.
    * - 5
      - A steering swing of 60 mV gives 20.4 dB of gain range at 27 °C but
        17.4 dB at ``slow_hot`` and 14.9 dB at the fast, hot crossing.
@@ -109,7 +111,8 @@ fix are listed below, most serious first.
        stretch row.
      - low
      - None; the load is the specification's.
-     - ``compression`` bench, not written yet.
+     - ``compression`` bench (stretch row ``output_p1db``, missed at
+       ``fast_cold`` and listed in ``signoff/pending``).
 
 2. Cases of the second round
 ----------------------------
@@ -147,8 +150,8 @@ below.
      - Hot unit data measured (``make characterise``), 96 input units, and
        the stage-2 count chosen against bandwidth and offset together.
      - Row ``offset_hot``; ``doc/vga_driver.rst`` gives the budget beside the
-       Monte Carlo at both corners. ``make mc`` at 300 samples is not written
-       yet.
+       Monte Carlo at both corners, and ``make mc`` runs 300 samples
+       (``doc/monte_carlo.rst``).
    * - 12
      - Two mirror cells on one ``iref`` split the reference.
      - One ``hvnmos_mirror_bank`` holds the reference and the 1:40, 1:60 and

@@ -156,7 +156,9 @@ Corner         Budget σ   Monte Carlo σ      Target σ
 =============  =========  =================  ===========
 
 The Monte Carlo figures come from ``signoff sim signoff/driver.toml offset
---schematic --samples 40`` with seeds 1 to 40. The budget's largest terms at
+--schematic --samples 40`` with seeds 1 to 40. Over 300 samples (``make mc``,
+``doc/monte_carlo.rst``) the sigma is 0.542 mV at ``tt`` and 0.748 mV at
+``slow_hot``, with means of 0.02 and 0.03 mV. The budget's largest terms at
 ``slow_hot`` are the input pair (0.55 mV) and stage 2 over the stage-1 gain
 (0.48 mV). The budget sits 0.012 mV above the ``slow_hot`` target. Twelve
 stage-2 units would bring it to 0.707 mV but cost 2.1 GHz at ``slow_hot``
@@ -243,7 +245,10 @@ and the wired figures from ``make trials``.
      - met
 
 The peaking without wiring comes from the emitter zero, which is sized for
-the loaded node. The extracted layout will carry its own wiring, and the row
+the loaded node. At the corner crossings (``doc/corner_crossings.rst``) the
+unwired schematic peaks 1.78 dB at ``slow_cold`` and 2.52 dB at
+``passive_slow``, and the copy with 40 fF of wiring 0.25 and 0.53 dB; every
+other row holds at every crossing. The extracted layout will carry its own wiring, and the row
 is held on it then; until then the schematic miss is listed in
 ``signoff/pending``. The rows with samples are listed in section 8.
 
@@ -263,8 +268,58 @@ Row                      Limit            Result on the schematic
                          every sample
 =======================  ===============  =========================================
 
-9. Benches
-----------
+9. Stretch rows
+---------------
+
+The stretch rows are measured and printed and gate nothing. Their results on
+the schematic (``signoff sim signoff/driver.toml compression noise psrr
+--schematic``, and ``--samples 40`` for ``psrr_mismatch``) are listed below.
+
+=======================  ===============  ======================================
+Row                      Limit            Result on the schematic
+=======================  ===============  ======================================
+``output_p1db``          ≥ 400 mVpp       403 mVpp at ``tt``, 406 at
+                                          ``slow_hot``, 312 at ``fast_cold``;
+                                          missed at ``fast_cold``
+``input_noise``          ≤ 2 nV/√Hz       0.95, 1.23 and 0.76 nV/√Hz
+``psrr``                 ≥ 40 dB          249 to 269 dB, which means nothing
+                                          without mismatch
+``psrr_mismatch``        ≥ 40 dB in       70.3 to 98.2 dB at ``tt``
+                         every sample
+``bandwidth_source``     ≥ 10 GHz         7.30, 5.55 and 9.56 GHz; 4.55 GHz at
+                                          ``slow_hot`` with 40 fF of wiring;
+                                          missed
+``input_capacitance``    ≤ 300 fF         485, 574 and 408 fF; missed
+=======================  ===============  ======================================
+
+The compression bench steps the input from 5 to 200 mV on each input and takes
+the fundamental of the differential output at 1 GHz. Its smallest step gives
+15.79 dB at ``tt``, which matches the ``ac`` bench's 15.80 dB at 100 MHz.
+Fully switched, stage 2 puts I2 (RC2 ∥ 50 Ω) = 6.36 mA × 35.3 Ω = 0.224 V
+across the outputs, whose square wave has a fundamental of 4/π times that,
+572 mVpp (6.36 mA is the stage-2 tail of the budget at ``tt``). The largest
+step gives 593 mVpp, 4 % above. The 1 dB point is therefore bounded by the
+floating load and RC2, as the plan foresaw, and the row is missed at
+``fast_cold``, where the stage gains most and compresses earliest.
+
+The noise bench refers the differential output noise at 1 GHz to the input.
+By hand, with the model card's base and emitter resistance of an ``Nx`` = 1
+unit (rbx 25.8 Ω, rbi 82.1 Ω, re 28.5 Ω, each over 96 units), one input side
+gives 4kT (1.12 + 0.30 + 12) Ω of thermal noise and 2kT/gm = 2kT × 12.9 Ω of
+collector shot noise, 3.29 × 10⁻¹⁹ V²/Hz, and its load RC1 adds 4kT/RC1 over
+the squared transconductance of the side, 1/(25.2 Ω), 0.70 × 10⁻¹⁹ V²/Hz. Two
+sides give 0.89 nV/√Hz against the bench's 0.95 nV/√Hz at ``tt``; stage 2 and
+the steering devices make up most of the rest.
+
+The ``psrr`` bench drives ``vdd`` with 1 V of AC at 100 MHz and divides the
+differential gain by the differential output from ``vdd``. The symmetric
+schematic gives no differential output from ``vdd`` beyond numerical noise,
+so the locked row reads 249 to 269 dB, and the project's row holds the same
+figure in each of 40 mismatch samples. The outputs follow ``vdd`` in common
+mode at −0.79 dB (``supply_common_db``), because RC2 hangs from ``vdd``.
+
+10. Benches
+-----------
 
 The benches of ``signoff/driver.toml`` are listed below. Each is a plain
 ngspice deck fed from ``{vdd}`` except ``vce``, which is a command bench.
@@ -282,6 +337,10 @@ Bench               Does
                     at ``vctrl`` = 1.2 V; the null of the output is
                     interpolated
 ``dc``              supply current plus ``iref`` at ``vctrl`` = 0 and 1.2 V
+``compression``     fundamental of the output at 1 GHz over nine input
+                    steps, 4 ns each; the 1 dB point is interpolated
+``noise``           output noise at 1 GHz referred to the input
+``psrr``            differential gain over the gain from ``vdd`` at 100 MHz
 ``vce``             ``benches/vce.py`` reads the netlist under test, finds every
                     ``npn13G2`` and holds each collector-emitter voltage over
                     a DC sweep of ``vctrl`` and the input common mode and over
@@ -294,7 +353,7 @@ because from zero the first Newton step lets the self-heating of the
 ``npn13G2`` model turn to NaN, and a fresh operating point at the highest
 input common mode then fails at ``tt``.
 
-10. Faults
+11. Faults
 ----------
 
 The planted faults of the driver are listed below. Each is a patch that

@@ -8,7 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from ..driver.trials import TrialError, nominal
+from ..driver import trial
+from ..driver.trials import WIRING, TrialError, nominal
 from .spice import ROOT
 
 COMMAND = "python -m aloft_cells.analysis.crossings"
@@ -50,15 +51,18 @@ def read_values(path):
     return found
 
 
-def simulate(config, benches, samples, schematic, work=WORK):
-    out = Path(work) / config
+def simulate(config, benches, samples, schematic, work=WORK, label=None, schematics=None):
+    label = label or config
+    out = Path(work) / label
     command = ["signoff", "sim", f"signoff/crossings/{config}.toml", *benches, "--corner", ",".join(CROSSINGS),
                "--samples", str(samples), "--out", str(out)]
     if schematic:
         command.append("--schematic")
+    if schematics:
+        command += ["-D", f"schematics={Path(schematics).relative_to(ROOT)}"]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     text = done.stdout + done.stderr
-    (Path(work) / f"{config}.txt").write_text(text)
+    (Path(work) / f"{label}.txt").write_text(text)
     return text, read_values(out / "spec" / "values.csv")
 
 
@@ -69,7 +73,9 @@ def report(rows, steering):
              "=" * 16, "Corner crossings", "=" * 16, "",
              "The crossings combine the corner sections in ways that the three corners of the specification do "
              "not. They are run once outside CI, on the driver's schematic (its layout is not drawn yet) and on the "
-             "primitives' extracted layouts. The crossings are listed below.", "",
+             "primitives' extracted layouts. The rows marked wired are the ``ac`` bench on a copy of the driver's "
+             f"schematic with {WIRING * 1e15:g} fF of wiring on each internal signal node. The crossings are listed "
+             "below.", "",
              rule, f"{'Crossing':<18}  Sections, supply and temperature", rule]
     lines += [f"{'``' + name + '``':<18}  {ABOUT[name]}" for name in CROSSINGS]
     lines += [rule, "", "The rows at each crossing are listed below. A range is given for a row with samples, "
@@ -100,6 +106,7 @@ LIMITS = {
     "gain_range": ("≥ 20 dB", 20, None), "supply_current": ("≤ 12 mA", None, 12), "vce_dc": ("≤ 1.5 V", None, 1.5),
     "vce_transient": ("≤ 1.5 V", None, 1.5), "mirror_ratio": ("4.75 to 5.25", 4.75, 5.25),
     "pair_vbe_mismatch": ("σ ≤ 2.12 mV", None, 2.12),
+    "bandwidth, wired": ("≥ 10 GHz", 10, None), "peaking, wired": ("≤ 1 dB", None, 1),
 }
 
 
@@ -128,6 +135,9 @@ def main(argv=None):
             text, found = simulate(config, benches, samples, schematic)
             values += found
             if config == "driver":
+                wired = trial.write(WIRING, WORK / "wired").parent
+                _, found = simulate("driver", ("ac",), 0, True, label="driver_wired", schematics=wired)
+                values += [(f"{row}, wired", corner, value, unit) for row, corner, value, unit in found]
                 figures = nominal(text)
                 for name in CROSSINGS:
                     control = figures.get(("gain_control", name))

@@ -38,7 +38,7 @@ Because `signoff` matches layouts with Magic and Netgen, `make lvs-kit` also run
 
 ## 3. Set-up and use
 
-On a fresh machine with the tools above, one command builds every layout and netlist, runs every check and signs off the library:
+On a fresh machine with the tools above, one command builds every layout and netlist, runs every check and signs off the library and the driver:
 
 ```
 bash .ci/run
@@ -66,6 +66,8 @@ The Makefile targets are listed below.
 | `python -m aloft_cells.analysis.passives` | mismatch of the load pair and capacitor array by hand against Monte Carlo (a few seconds) |
 | `make schematics` | writes `schematics/vga_driver.spice` from `aloft_cells/driver/sizes.py` (pytest fails if the committed file differs) |
 | `make trials` | sizing trials of `vga_driver` on a copy of the schematic with 40 fF of wiring per node, into `doc/driver_trials.rst` (about 30 min, outside CI) |
+| `make mc` | every row with samples at 300 seeds, with its 40-seed figure beside it, into `doc/monte_carlo.rst` and two offset histograms (about 20 min, outside CI) |
+| `python -m aloft_cells.analysis.crossings` | the shortest benches of the driver and the primitives at the four corner crossings, into `doc/corner_crossings.rst` (a few minutes, outside CI) |
 | `python -m aloft_cells.analysis.input_capacitance` | input capacitance of `vga_driver` by hand from the operating point of one input unit |
 | `make budgets` | quad `Nx`, steering settings, unit counts, and the offset, gain-range, DC level and current budgets of `vga_driver` from the unit data (`doc/budgets.rst`); `python -m aloft_cells.analysis.budgets --compare` also runs the second simulations (about 10 min) |
 
