@@ -78,3 +78,17 @@ def _spread(low, high, size, space):
     used = n * size + (n - 1) * space
     start = snap(low + (room - used) / 2)
     return [start + k * (size + space) for k in range(n)]
+
+
+def turned_halves(canvas, rows, draw_row, row_y):
+    """Draw the top half of a pair's rows, then the same half turned by 180 degrees about the centre.
+
+    A single row is drawn once.  Turning carries each local net of the top
+    half onto the other side's trunks, so the groups exchange without
+    renaming anything.
+    """
+    half = rows if len(rows) == 1 else rows[: len(rows) // 2]
+    for r, pattern in enumerate(half):
+        draw_row(canvas, pattern, row_y(r))
+        if len(rows) > 1:
+            draw_row(canvas.moved(db.Trans(db.Trans.R180)), pattern, row_y(r))

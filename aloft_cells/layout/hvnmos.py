@@ -86,6 +86,17 @@ class Unit:
         slot.box(kit.METAL2, left, strap.bottom, right, high)
         slot.via(2, 3, left, low, right, high)
 
+    def draw_row(self, row, roles, column_x, wire):
+        """Units along a row with a dummy at each end; wire(slot, role) draws every unit that is no dummy."""
+        for column, role in enumerate("D" + roles + "D"):
+            slot = row.moved(db.Trans(column_x(column), 0))
+            slot.place(self.cell, db.Trans())
+            self.draw_strap(slot)
+            if role == "D":
+                self.short(slot)
+            else:
+                wire(slot, role)
+
     def short(self, slot):
         """Dummy: gate and drain on the source strap, which sits on the rail."""
         strap, drain = self.strap, self.drain

@@ -52,6 +52,19 @@ def allowed_rows(units):
     return found
 
 
+def squarest_rows(units, slot):
+    """The allowed row count whose array, end dummies included, is closest to square; at least four units a row if any allows it."""
+    width, height = slot
+    choices = allowed_rows(units)
+    choices = [rows for rows in choices if 2 * units // rows >= 4] or choices
+
+    def squareness(rows):
+        across = (2 * units // rows + 2) * width
+        return max(across, rows * height) / min(across, rows * height)
+
+    return min(choices, key=lambda rows: (squareness(rows), rows))
+
+
 def centroid(rows, letter):
     """Centroid (column, row) of one letter in a pattern, in slot units."""
     places = [(c, r) for r, row in enumerate(rows) for c, unit in enumerate(row) if unit == letter]

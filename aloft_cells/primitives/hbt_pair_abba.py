@@ -11,8 +11,8 @@ from .. import kit, params
 from ..layout.npn import STUB, Unit
 from ..layout import ring as rings
 from ..layout import trunks
-from ..layout.draw import Canvas
-from ..layout.patterns import pair_rows, allowed_rows
+from ..layout.draw import Canvas, turned_halves
+from ..layout.patterns import pair_rows, squarest_rows
 
 PORTS = ("c1", "c2", "b1", "b2", "e1", "e2", "vss", "vdd")
 
@@ -50,15 +50,7 @@ class Params:
         """The rows given, or the squarest allowed array with at least four units a row."""
         if self.rows is not None:
             return params.count("rows", self.rows)
-        width, height = slot
-        choices = allowed_rows(self.units)
-        choices = [rows for rows in choices if 2 * self.units // rows >= 4] or choices
-
-        def squareness(rows):
-            across = (2 * self.units // rows + 2) * width
-            return max(across, rows * height) / min(across, rows * height)
-
-        return min(choices, key=lambda rows: (squareness(rows), rows))
+        return squarest_rows(self.units, slot)
 
 
 class Pair:
@@ -108,14 +100,8 @@ class Pair:
 
     def draw(self, top):
         canvas = Canvas(top)
-        half = self.rows if len(self.rows) == 1 else self.rows[: len(self.rows) // 2]
-        # The bottom half is the top half turned about the centre.  Turning
-        # moves each local net 1 onto the right-hand trunks, which are net 2,
-        # so the groups exchange without renaming anything.
-        for r, pattern in enumerate(half):
-            self.draw_row(canvas, pattern, self.row_y(r))
-            if len(self.rows) > 1:
-                self.draw_row(canvas.moved(db.Trans(db.Trans.R180)), pattern, self.row_y(r))
+        # turned, each local net 1 lands on the right-hand trunks of net 2
+        turned_halves(canvas, self.rows, self.draw_row, self.row_y)
         self.draw_trunks(canvas)
         rings.label(canvas, rings.draw(canvas, self.inner_box, self.p.ring))
         group = db.Box(self.x_left + self.unit.width, -self.y_top, self.x_right - self.unit.width, self.y_top)

@@ -9,9 +9,9 @@ import klayout.db as db
 from .. import kit, params
 from ..layout import ring as rings
 from ..layout import trunks
-from ..layout.draw import Canvas
+from ..layout.draw import Canvas, turned_halves
 from ..layout.hvnmos import PITCH_X, RAIL, Unit, draw_oxide, draw_rail
-from ..layout.patterns import allowed_rows, pair_rows
+from ..layout.patterns import pair_rows, squarest_rows
 
 PORTS = ("da", "db", "sa", "sb", "ga", "gb", "vss", "vdd")
 
@@ -50,15 +50,7 @@ class Params:
 
     def chosen_rows(self, slot=(PITCH_X, 11000)):
         """The squarest allowed array with at least four units a row; slot defaults to the 10 um unit's."""
-        width, height = slot
-        choices = allowed_rows(self.units)
-        choices = [rows for rows in choices if 2 * self.units // rows >= 4] or choices
-
-        def squareness(rows):
-            across = (2 * self.units // rows + 2) * width
-            return max(across, rows * height) / min(across, rows * height)
-
-        return min(choices, key=lambda rows: (squareness(rows), rows))
+        return squarest_rows(self.units, slot)
 
 
 class CommonGatePair:
@@ -107,14 +99,8 @@ class CommonGatePair:
 
     def draw(self, top):
         canvas = Canvas(top)
-        half = self.rows if len(self.rows) == 1 else self.rows[: len(self.rows) // 2]
-        # The bottom half is the top half turned about the centre, which
-        # carries side a's tracks onto side b's trunks.  B's wiring is then
-        # A's turned, and the pattern's exchange of A and B needs no renaming.
-        for r, pattern in enumerate(half):
-            self.draw_row(canvas, pattern, self.row_y(r))
-            if len(self.rows) > 1:
-                self.draw_row(canvas.moved(db.Trans(db.Trans.R180)), pattern, self.row_y(r))
+        # turned, side a's tracks land on side b's trunks, so B's wiring is A's turned
+        turned_halves(canvas, self.rows, self.draw_row, self.row_y)
         for side in "ab":
             for kind in "dsg":
                 trunks.draw(canvas, self.trunk(kind, side), self.y_top, kind + side)
@@ -127,14 +113,7 @@ class CommonGatePair:
     def draw_row(self, canvas, pattern, y):
         row = canvas.moved(db.Trans(0, y))
         draw_rail(row, self.inner_box)
-        for column, role in enumerate("D" + pattern + "D"):
-            slot = row.moved(db.Trans(self.column_x(column), 0))
-            slot.place(self.unit.cell, db.Trans())
-            self.unit.draw_strap(slot)
-            if role == "D":
-                self.unit.short(slot)
-            else:
-                self.draw_unit(slot, "a" if role == "A" else "b")
+        self.unit.draw_row(row, pattern, self.column_x, lambda slot, role: self.draw_unit(slot, "a" if role == "A" else "b"))
         self.draw_tracks(row)
 
     def draw_unit(self, slot, side):

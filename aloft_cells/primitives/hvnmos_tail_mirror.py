@@ -127,14 +127,8 @@ class MirrorArray:
         for r, pattern in enumerate(self.rows):
             row = canvas.moved(db.Trans(0, self.row_y(r)))
             draw_rail(row, ring)
-            for column, role in enumerate("D" + pattern + "D"):
-                slot = row.moved(db.Trans(self.column_x(column), 0))
-                slot.place(self.unit.cell, db.Trans())
-                self.unit.draw_strap(slot)
-                if role == "D":
-                    self.unit.short(slot)
-                else:
-                    self.draw_unit(slot, "ref" if role == "R" else self.outputs[role])
+            self.unit.draw_row(row, pattern, self.column_x,
+                               lambda slot, role: self.draw_unit(slot, "ref" if role == "R" else self.outputs[role]))
             end = self.column_x(self.columns - 2) + self.unit.activ.width()
             for net, (low, high) in self.c_tracks.items():
                 left, right = self.trunk(net)

@@ -163,15 +163,12 @@ def check(path, name=None):
     return check_cell(top_cell(layout, name))
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Guard-ring and end-dummy rule for matched device groups.")
-    parser.add_argument("gds", nargs="+")
-    parser.add_argument("--cell", help="top cell, when a file holds several")
-    args = parser.parse_args(argv)
+def judge(paths, rule, cell, passed):
+    """Print a line per finding and per file; 1 when any file fails or cannot be judged."""
     failed = False
-    for path in args.gds:
+    for path in paths:
         try:
-            findings = check(path, args.cell)
+            findings = rule(path, cell)
         except RuleError as error:
             print(f"ERROR {path}: {error}")
             failed = True
@@ -181,8 +178,16 @@ def main(argv=None):
         if findings:
             failed = True
         else:
-            print(f"PASS  {path}: every matched group has a closed p+ ring and a dummy at each row end")
+            print(f"PASS  {path}: {passed}")
     return 1 if failed else 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Guard-ring and end-dummy rule for matched device groups.")
+    parser.add_argument("gds", nargs="+")
+    parser.add_argument("--cell", help="top cell, when a file holds several")
+    args = parser.parse_args(argv)
+    return judge(args.gds, check, args.cell, "every matched group has a closed p+ ring and a dummy at each row end")
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ import klayout.db as db
 
 from .. import kit
 from .centroid import CONDUCTORS, Traced
-from .ring_and_dummy import RuleError, read, region, top_cell
+from .ring_and_dummy import RuleError, judge, read, region, top_cell
 
 # Nets of side p with their side-n partners, and nets both sides share
 PAIRS = (("cp", "cn"), ("ep", "en"))
@@ -106,20 +106,7 @@ def main(argv=None):
     parser.add_argument("gds", nargs="+")
     parser.add_argument("--cell")
     args = parser.parse_args(argv)
-    failed = False
-    for path in args.gds:
-        try:
-            findings = check(path, args.cell)
-        except RuleError as error:
-            print(f"ERROR {path}: {error}")
-            failed = True
-            continue
-        for finding in findings:
-            print(f"FAIL  {path}: {finding}")
-        failed = failed or bool(findings)
-        if not findings:
-            print(f"PASS  {path}: side n is side p moved, on every layer and net")
-    return 1 if failed else 0
+    return judge(args.gds, check, args.cell, "side n is side p moved, on every layer and net")
 
 
 if __name__ == "__main__":

@@ -64,6 +64,7 @@ The Makefile targets are listed below.
 | `make ft-study` | fT of `npn13G2` by hand against the simulated \|h21\| (extrapolated and crossing), for `doc/ft_study.rst` (under a minute, outside CI) |
 | `python -m aloft_cells.rules.translation build/gds/hbt_steering_quad.gds` | side n of the steering quad against side p moved, on every layer and net |
 | `python -m aloft_cells.analysis.passives` | mismatch of the load pair and capacitor array by hand against Monte Carlo (a few seconds) |
+| `python3 tests/faults/refresh.py` | rewrites the planted-fault patches against the current sources, applying each with `patch --no-backup-if-mismatch` so that no `.orig` copy is left |
 | `make schematics` | writes `schematics/vga_driver.spice` from `aloft_cells/driver/sizes.py` (pytest fails if the committed file differs) |
 | `make trials` | sizing trials of `vga_driver` on a copy of the schematic with 40 fF of wiring per node, into `doc/driver_trials.rst` (about 30 min, outside CI) |
 | `make mc` | every row with samples at 300 seeds, with its 40-seed figure beside it, into `doc/monte_carlo.rst` and two offset histograms (about 20 min, outside CI) |
