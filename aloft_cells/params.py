@@ -35,6 +35,14 @@ def even(name, value, least=2):
     return value
 
 
+def units_per_side(name, value):
+    """A count of units per side that A B B A rows can hold: even, at least 2."""
+    value = count(name, value)
+    if value % 2:
+        raise ParameterError(name, f"{value} units per side cannot form A B B A rows; the count must be even (2, 4, 6, ...)")
+    return value
+
+
 def emitters(name, value):
     value = count(name, value)
     if not kit.NPN_NX_MIN <= value <= kit.NPN_NX_MAX:

@@ -37,10 +37,7 @@ class Params:
 
     def check(self):
         params.kit_name(self.kit)
-        params.count("units", self.units)
-        if self.units % 2:
-            raise params.ParameterError("units", f"{self.units} units per side cannot form A B B A rows; "
-                                        "the count must be even (2, 4, 6, ...)")
+        params.units_per_side("units", self.units)
         params.emitters("nx", self.nx)
         self.ring.check()
         pair_rows(self.units, self.chosen_rows())
