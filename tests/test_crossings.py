@@ -40,3 +40,16 @@ def test_report_marks_a_miss():
     steering = {name: (290.0, -180.0) for name in crossings.CROSSINGS}
     text = crossings.report(rows, steering)
     assert "11.9 dB, missed" in text and "4.9 to 5.3 A/A, missed" in text and "+290.0 mV" in text
+
+
+def test_limits_come_from_the_specification():
+    found = crossings.limits()
+    assert found["gain_max"] == ("≥ 12 dB", 12, None)
+    assert found["mirror_ratio"] == ("4.75 to 5.25 A/A", 4.75, 5.25)
+    assert found["pair_vbe_mismatch"] == ("σ ≤ 2.12 mV", None, 2.12)
+    assert found["peaking, wired"] == found["peaking"]
+
+
+def test_a_missing_specification_fails(tmp_path):
+    with pytest.raises(crossings.CrossingError):
+        crossings.limits(tmp_path)

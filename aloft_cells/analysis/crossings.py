@@ -6,6 +6,7 @@ import argparse
 import csv
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 from ..driver import trial
@@ -101,19 +102,38 @@ def report(rows, steering):
     return "\n".join(lines) + "\n"
 
 
-LIMITS = {
-    "gain_max": ("≥ 12 dB", 12, None), "bandwidth": ("≥ 10 GHz", 10, None), "peaking": ("≤ 1 dB", None, 1),
-    "gain_range": ("≥ 20 dB", 20, None), "supply_current": ("≤ 12 mA", None, 12), "vce_dc": ("≤ 1.5 V", None, 1.5),
-    "vce_transient": ("≤ 1.5 V", None, 1.5), "mirror_ratio": ("4.75 to 5.25", 4.75, 5.25),
-    "pair_vbe_mismatch": ("σ ≤ 2.12 mV", None, 2.12),
-    "bandwidth, wired": ("≥ 10 GHz", 10, None), "peaking, wired": ("≤ 1 dB", None, 1),
-}
+ROWS = ("gain_max", "bandwidth", "peaking", "gain_range", "supply_current", "vce_dc", "vce_transient", "mirror_ratio",
+        "pair_vbe_mismatch")
+CONFIGS = ("driver.limits.toml", "driver.toml", "primitives.limits.toml", "primitives.toml")
+
+
+def limits(folder=ROOT / "signoff"):
+    """{row: (text, least, largest)} read from the specification's rows, so no limit is restated here."""
+    specs = {}
+    for name in CONFIGS:
+        try:
+            table = tomllib.loads((Path(folder) / name).read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise CrossingError(f"cannot read {name}: {error}") from None
+        specs |= {spec["name"]: spec for spec in table.get("spec", [])}
+    found = {}
+    for row in ROWS:
+        if row not in specs:
+            raise CrossingError(f"no row {row} in {', '.join(CONFIGS)}")
+        spec = specs[row]
+        low, high, unit = spec.get("min"), spec.get("max"), spec.get("unit", "")
+        text = (f"{low:g} to {high:g} {unit}" if low is not None and high is not None
+                else f"≥ {low:g} {unit}" if low is not None else f"≤ {high:g} {unit}")
+        found[row] = ("σ " + text if spec.get("statistic") == "sigma" else text, low, high)
+    for row in ("bandwidth", "peaking"):
+        found[f"{row}, wired"] = found[row]
+    return found
 
 
 def collect(values):
-    """{row: (limit text, {crossing: (least, largest, unit, held)})} over the rows of LIMITS."""
+    """{row: (limit text, {crossing: (least, largest, unit, held)})} over the rows of ROWS and their wired copies."""
     rows = {}
-    for row, (text, low, high) in LIMITS.items():
+    for row, (text, low, high) in limits().items():
         found = {}
         for name in CROSSINGS:
             picked = [(value, unit) for got, corner, value, unit in values if got == row and corner == name]
