@@ -64,6 +64,13 @@ def length(name, value, least):
     return value
 
 
+def resistance(name, value, least):
+    value = _number(name, value)
+    if value < least:
+        raise ParameterError(name, f"{value} ohm is below {least} ohm")
+    return value
+
+
 def kit_name(value):
     try:
         return kit.check_kit(value)

@@ -7,10 +7,11 @@ ac  vga_driver gain, bandwidth and peaking at maximum gain
 * input capacitance of one side is read from xdut at 1 GHz.
 
 .param vin = {vdd-1.2}
+.param iref = 100u
 
 vdd   vdd   0     dc {vdd}
-iref  0     iref  dc 100u
-iref2 0     iref2 dc 100u
+iref  0     iref  dc {iref}
+iref2 0     iref2 dc {iref}
 vc    vctrl 0     dc 1.2
 vcm   cm    0     dc {vin}
 
@@ -28,6 +29,7 @@ xsrc  inp2  inn2  outp2 outn2 vctrl iref2 vdd   0     vga_driver
 * the tails, fed by ideal or mirror current sources, throw the first Newton
 * step so far out that self-heating in the npn13G2 model turns to NaN.
 .nodeset v(iref)=1.1 v(xdut.t1)={vdd-1.97} v(xdut.e1p)={vdd-1.95} v(xdut.e1n)={vdd-1.95} v(xdut.c1p)={vdd-1.2} v(xdut.c1n)={vdd-1.2} v(xdut.mid)={vdd-1.2} v(xdut.ti)=0.9
++ v(xdut.o1p)={vdd-0.2} v(xdut.o1n)={vdd-0.2} v(outp)={vdd-0.36} v(outn)={vdd-0.36} v(xdut.e2p)={vdd-1.05} v(xdut.e2n)={vdd-1.05}
 .nodeset v(iref2)=1.1 v(xsrc.t1)={vdd-1.97} v(xsrc.e1p)={vdd-1.95} v(xsrc.e1n)={vdd-1.95} v(xsrc.c1p)={vdd-1.2} v(xsrc.c1n)={vdd-1.2} v(xsrc.mid)={vdd-1.2} v(xsrc.ti)=0.9 v(iref2)=1.1
 
 .control

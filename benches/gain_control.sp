@@ -4,9 +4,10 @@ gain_control  vga_driver gain at 100 MHz over the gain-control range
 * ------------------------------------------------------------------
 
 .param vin = {vdd-1.2}
+.param iref = 100u
 
 vdd   vdd   0     dc {vdd}
-iref  0     iref  dc 100u
+iref  0     iref  dc {iref}
 vc    vctrl 0     dc 1.2
 vcm   cm    0     dc {vin}
 vip   inp   cm    dc 0 ac 0.5
@@ -17,6 +18,7 @@ xdut  inp   inn   outp  outn  vctrl iref  vdd   0     vga_driver
 * the tails, fed by ideal or mirror current sources, throw the first Newton
 * step so far out that self-heating in the npn13G2 model turns to NaN.
 .nodeset v(iref)=1.1 v(xdut.t1)={vdd-1.97} v(xdut.e1p)={vdd-1.95} v(xdut.e1n)={vdd-1.95} v(xdut.c1p)={vdd-1.2} v(xdut.c1n)={vdd-1.2} v(xdut.mid)={vdd-1.2} v(xdut.ti)=0.9
++ v(xdut.o1p)={vdd-0.2} v(xdut.o1n)={vdd-0.2} v(outp)={vdd-0.36} v(outn)={vdd-0.36} v(xdut.e2p)={vdd-1.05} v(xdut.e2n)={vdd-1.05}
 
 .control
 let gains = vector(3)

@@ -135,10 +135,12 @@ def probe(node):
 
 def deck(header, netlist, grouped, vdd):
     keys = list(grouped)
+    # the default comes first, so that a reference current set in the header wins
     lines = ["* vce: largest collector-emitter voltage of every HBT",
+             ".param iref = 100u",
              f".include {header}", f".include {netlist}",
              "vdd   vdd   0     dc {vdd}",
-             "iref  0     iref  dc 100u",
+             "iref  0     iref  dc {iref}",
              "vc    vctrl 0     dc 1.2 pwl(0 1.2 3n 1.2 3.1n 0 7n 0 7.1n 1.2 12n 1.2)",
              f"vcm   cm    0     dc {vdd - 1.2:.4f}",
              f"vip   inp   cm    dc 0 sin(0 {DRIVE} 1g)",

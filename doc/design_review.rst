@@ -85,7 +85,7 @@ fix are listed below, most serious first.
      - A steering swing of 60 mV gives 20.4 dB of gain range at 27 °C but
        17.4 dB at ``slow_hot`` and 14.9 dB at the fast, hot crossing.
      - medium
-     - The interface drives the steering from about −180 to +290 mV at
+     - The interface drives the steering from −243 to +250 mV at
        ``slow_hot`` and wider at the other corners.
      - ``gain_control`` bench at every corner and in 40 samples (rows
        ``gain_range`` and ``gain_range_mismatch``).
@@ -132,8 +132,9 @@ below.
      - The area spread of the single-instance steering devices adds 0.42 mV
        (1σ) of offset at ``tt`` and 1.03 mV at ``slow_hot`` with +90 mV of
        steering.
-     - The interface gives +290 mV or more at maximum gain at every corner of
-       the specification, where the term is about 0.03 mV.
+     - The interface gives +250 mV or more at maximum gain at every corner of
+       the specification, where the term is 0.025 mV at ``slow_hot`` (``make
+       budgets --driver`` at +250 mV).
      - Row ``offset_hot`` (40 samples at ``slow_hot``), ``gain_control``
        (``steer_max_mv``), the quad's rows ``quad_mismatch_hot`` and
        ``quad_mismatch_driver``, and ``make budgets --driver``.
@@ -182,3 +183,34 @@ below.
      - No bench measured ``hbt_pair_abba``.
      - ``benches/pair.sp`` on the extracted cell.
      - Binding row ``pair_vbe_mismatch`` in ``signoff/primitives.toml``.
+
+3. Cases of the third round
+---------------------------
+
+The third round read the plan for the layout. Cases 17, 18, 19 and 21 concern
+the layout, the extraction and the fault copies of the driver, which are not
+drawn yet, and are held in ``signoff/pending`` under ``todo:cell:vga_driver``
+and ``todo:fault:shorted_load`` until the steps that draw them. The case that
+the schematic can hold is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 30 34
+
+   * - No.
+     - Case
+     - Fix
+     - Test or run
+   * - 20
+     - The gain law had no row that could fail, and gate B at 2/3 ``vdd``
+       moved the control point by 55 mV over ±10 % of supply (3.5 dB at the
+       middle at ``tt``). A reference from the ``iref`` pin would lift every
+       tail.
+     - Both gates sit on equal chains at 0.6 ``vdd``, A's to ``vctrl`` and
+       B's to ground, and the tail current in 1.8 kΩ in the source of A
+       centres the law (``doc/vga_driver.rst``, section 3).
+     - Rows ``gain_monotonic`` (≤ 0.1 dB) and ``gain_supply`` (≤ 1 dB over
+       2.97 to 3.63 V at ``vctrl`` = 0.6 V) on the ``gain_law`` bench at every
+       corner, and the fault ``gate_to_ground``, which returns gate B to its
+       first divider and fails ``gain_supply``. The stretch row
+       ``gain_supply_bottom`` holds the spread at ``vctrl`` = 0, which misses.

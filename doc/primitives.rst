@@ -653,9 +653,9 @@ Steering          Share       Sigma, 40 samples
 ================  ==========  ===================
 
 At ``Nx`` = 2 the quad therefore needs about +245 mV of steering at maximum gain
-to hold the plan's term at ``slow_hot``. The driver's interface gives at least
-+290 mV there (``doc/vga_driver.rst``, section 3), so the row
-``quad_mismatch_driver`` holds the same limit at +250 mV. The missed row at
+to hold the plan's term at ``slow_hot``. The driver's interface gives +249.7 mV
+there (``doc/vga_driver.rst``, section 3), so the row ``quad_mismatch_driver``
+holds the same limit at +250 mV. The missed row at
 +190 mV keeps its limit and stays listed.
 
 Because the emitters hang on ideal sinks, the bench sets a starting point near

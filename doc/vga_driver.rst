@@ -32,11 +32,25 @@ Port       Direction  Description
 ``inn``    input      negative input
 ``outp``   output     positive output, common mode ``vdd`` − 0.36 V
 ``outn``   output     negative output
-``vctrl``  input      gain control, 0 to 1.2 V, maximum gain at 1.2 V
-``iref``   input      100 µA sourced into the pin, which sits near 1.1 V
+``vctrl``  input      gain control, 0 to 1.2 V, maximum gain at 1.2 V;
+                      sinks up to 33 µA (section 3)
+``iref``   input      100 µA sourced into the pin, which sits near 1.1 V;
+                      75 to 109 µA holds the rows named below
 ``vdd``    supply     3.3 V ± 10 %
 ``vss``    supply     ground and substrate
 =========  =========  ====================================================
+
+Every tail is a copy of ``iref``, so the reference current moves the supply
+current, the gain and the steering. The benches take it as the parameter
+``iref`` (100 µA by default). With ``signoff sim signoff/driver.toml dc ac
+gain_control --samples 0 --at iref=70u,80u,90u,100u,105u,110u,115u,120u`` on
+the schematic, and runs at 75, 76, 109 and 109.5 µA at the two edges, the rows ``supply_current`` and ``gain_max`` and the
+steering bounds of section 3 hold at every corner from 75 to 109 µA. The low
+edge is set by ``gain_max`` at ``slow_hot`` (12.01 dB at 75 µA) and the high
+edge by ``supply_current`` at ``fast_cold`` (11.96 mA at 109 µA, 12.01 mA at
+109.5 µA). The steering at maximum gain falls as the reference rises and
+reaches the +204 mV bound at ``slow_hot`` near 115 µA, and the steering at
+minimum gain stays below −150 mV at every corner from 70 µA up.
 
 2. Circuit
 ----------
@@ -79,7 +93,7 @@ is drawn from.
      - ``hvnmos_mirror_bank``
      - one reference unit and groups of 40, 60 and 2 units: 4 mA, 6 mA and
        200 µA
-   * - ``xcg``, ``xrs``, ``xrl``, ``xdiv1`` to ``xdiv4``
+   * - ``xcg``, ``xrs``, ``xrl``, ``xdiv1`` to ``xdiv5``
      - ``hvnmos_cg_pair``, ``rppd_load_pair``
      - gain-control interface (section 3)
 
@@ -90,35 +104,126 @@ tail and the emitter network needs no second current source.
 3. Gain-control interface
 -------------------------
 
-The plan fed ``vctrl`` through an ``rppd`` into the source of a common-gate
-device against a reference branch. Built that way, the interface gave only
-+184 mV of steering at ``tt`` at maximum gain, because the base current of
-the two conducting steering devices (4 mA over a β of about 500) flows through
-the 9 kΩ load of the interface. Its output common mode also moved by 0.2 V
-over the range of ``vctrl``, because only one branch carried the signal, and
-the operating point at ``slow_hot`` needed the slowest convergence aids of
-ngspice at mid range.
+The interface is a source-coupled pair. The two devices of ``hvnmos_cg_pair``
+(2 units of 10 µm a side, ``l`` = 1 µm) share a 200 µA tail from the bank, and
+their drains carry 4 kΩ loads to ``vdd``, so the steering common mode sits at
+about ``vdd`` − 0.4 V. Each gate hangs on a chain of five 25 kΩ legs from
+``vdd``, two legs above the gate and three below it. The chain of gate A ends
+at ``vctrl`` and the chain of gate B at ground, so gate A sits at 0.6 ``vdd``
++ 0.4 ``vctrl`` and gate B at 0.6 ``vdd``, and their difference (0.4
+``vctrl``) holds no supply term. The five divider pairs each hold one leg of
+either chain at the same place in it, so the two fractions match.
 
-The interface is therefore a source-coupled pair. The two devices of
-``hvnmos_cg_pair`` (2 units of 10 µm a side, ``l`` = 1 µm) share a 200 µA tail
-from the bank through 1 kΩ source resistors, and their drains carry 4 kΩ loads
-to ``vdd``, so the steering common mode is fixed at about ``vdd`` − 0.4 V. The
-gate of device A sits on a divider of five 25 kΩ legs from ``vdd`` to
-``vctrl`` (0.6 ``vdd`` + 0.4 ``vctrl``), and the gate of device B on a divider
-of three legs from ``vdd`` to ground (2/3 ``vdd``). The gates are equal at
-``vctrl`` = ``vdd``/6, about 0.55 V, and the drain of A pulls the dump bases
-down as ``vctrl`` rises. ``vctrl`` sinks at most 29 µA, into the divider.
+The source of A returns to the tail through both 900 Ω legs of one
+``rppd_load_pair`` in series, and the source of B returns to it directly. At
+balance each side carries half the tail, so gate A must stand 100 µA × 1.8 kΩ
+= 0.18 V above gate B, plus the body effect of its higher source. The law is
+therefore centred by the tail current, a copy of ``iref``, in an ``rppd``,
+which refers the centre to ground and ``iref`` and not to ``vdd``. The pair
+balances near ``vctrl`` = 0.55 V at ``tt``, and the drain of A pulls the dump
+bases down as ``vctrl`` rises.
+
+``vctrl`` sinks the current of the lower legs of its chain, largest at
+``vctrl`` = 0: 27.0 µA at ``tt``, 21.7 µA at ``slow_hot`` and 33.3 µA at
+``fast_cold`` (``dc`` bench). The row ``control_current`` holds it to the
+30 µA of the port and misses at ``fast_cold``. The pin takes 0.2 ``vdd`` over
+one 25 kΩ leg, the longest leg that two 0.5 µm segments of ``rppd_load_pair``
+draw, so a cure costs more legs or a longer segment. The first interface had
+the same chain and drew the same current.
+
+The first interface held gate B on a divider of one leg from ``vdd`` and two
+to ground (2/3 ``vdd``) and had 1 kΩ in each source. Its gate difference, 0.4
+``vctrl`` − ``vdd``/15, moved the control point by 55 mV over ±10 % of supply,
+so the gain at ``vctrl`` = 0.6 V moved by 3.5 dB at ``tt`` and 4.9 dB at
+``fast_cold`` between 2.97 and 3.63 V. The plan proposed returning the divider
+of gate B to a ground-referred voltage made by an output of the mirror bank
+into an ``rppd``. An output of the bank only sinks current, so it can pull an
+``rppd`` below the node the resistor hangs from but cannot hold a node at a
+positive voltage over ground. Hung from ``vdd`` it gives a voltage that follows
+``vdd`` one to one, and the library holds no device that sources current.
+Returning the divider to the ``iref`` pin would add its current to the
+reference and lift every tail. The offset in the source of A costs no current
+and no new device, because the existing source resistor pair is reconnected
+and one divider pair is added. At 3.3 V and ``vctrl`` = 0 the interface
+draws 253 µA (the 200 µA tail and 26 µA in each chain), and the ``dc`` bench
+gives 18 µA less supply current at ``tt`` than with the first interface.
+
+The law of the ``gain_law`` bench (section 10) is plotted below, before and
+after the change, at the three corners and at ``tt`` at the three supplies.
+The plot and its table (``doc/gain_law.png``, ``doc/gain_law.csv``) are
+written by ``python -m aloft_cells.driver.law_plot``, which runs the bench on
+the schematic as committed and on the schematic of the first interface
+(commit ``f5edffe``).
+
+.. image:: gain_law.png
+
+The middle of the law is ``vctrl`` = 0.6 V, the middle of the 0 to 1.2 V
+control range. Its figures on the schematic (``signoff run
+signoff/driver.toml``) are listed below. The supply spread is the largest gain
+minus the least over 2.97, 3.3 and 3.63 V, with the input common mode at
+``vdd`` − 1.2 V at each.
+
+=============  ==========  ==========  ====================  ====================
+Corner         Gain        Slope       Supply spread,        Supply spread,
+                                       ``vctrl`` = 0.6 V     ``vctrl`` = 0
+=============  ==========  ==========  ====================  ====================
+``tt``         12.19 dB    32.4 dB/V   0.03 dB (3.49 dB)     1.76 dB (20.0 dB)
+``slow_hot``   8.34 dB     22.0 dB/V   0.04 dB (1.93 dB)     1.60 dB (13.4 dB)
+``fast_cold``  16.11 dB    20.8 dB/V   0.12 dB (4.90 dB)     2.19 dB (26.5 dB)
+=============  ==========  ==========  ====================  ====================
+
+The figures in parentheses are those of the first interface, from the same
+bench in the runs of the plot's generator. The curve rises at every step at
+every corner (row ``gain_monotonic``, largest fall 5 × 10⁻⁵ dB at
+``fast_cold``), and the gain at the middle holds within 0.12 dB over supply
+(row ``gain_supply``).
+
+Over the rest of the law the supply spread grows toward ``vctrl`` = 0, to
+1.6 to 2.2 dB where the gain is −37 to −92 dB, and the stretch row
+``gain_supply_bottom`` records the miss. Two terms remain, of opposite sense.
+The drain of the interface tail follows the gates, and the bank output gains
+about 2.7 % between 0.7 and 1.1 V of drain, so the tail and with it the
+steering grow with ``vdd``. The source of A sits 0.18 V above the source of B,
+and as both rise with the gates the difference of their body effect shrinks,
+which weakens the offset. Short runs on scratch copies of the schematic (not
+committed) showed each term alone. With an ideal 200 µA tail the spread at
+``tt`` is 1.6 dB at ``vctrl`` = 0 and 0.4 dB at the middle, with the gain now
+rising with ``vdd``, and with the bulk of both devices on its source as well it
+falls to 0.6 and 0.2 dB. The two terms cancel near the middle and not at the
+bottom. Holding the tail's drain needs a cascode, but at ``slow_hot`` and
+``vctrl`` = 0 the tail node sits at 0.61 V, where the bank output already runs
+4 % under its ratio, so the gates at 0.6 ``vdd`` leave no room for one. The
+bottom of the law is left as it is in this release.
+
+The gain at the middle is compared with a hand value
+(``python -m aloft_cells.analysis.gain_law``). Stage 1 passes the share of
+its signal current that the load devices of the quad take, so the gain at the
+top of the law is scaled by that share at the middle steering over the share
+at the top steering, read from the measured small-signal curve of the
+``Nx`` = 4 quad (``make characterise``). The curve ends at +250 mV, where the
+load takes all but 0.2 % (``tt``) to 0.7 % (``slow_hot``) of the signal, so a
+top steering beyond it is read at the end. The comparison is listed below.
+
+=============  ============  ============  ==========  ==========
+Corner         Steering,     Steering,     Bench       Hand
+               top           middle
+=============  ============  ============  ==========  ==========
+``tt``         +358.6 mV     +29.4 mV      12.19 dB    12.17 dB
+``slow_hot``   +249.7 mV     +1.2 mV       8.34 dB     8.29 dB
+``fast_cold``  +412.1 mV     +67.5 mV      16.11 dB    16.12 dB
+=============  ============  ============  ==========  ==========
 
 The steering voltage at both ends of ``vctrl``, from the ``gain_control``
 bench on the schematic, is listed below. The budget needs at least +204 mV and
-at most −119 mV for the ``Nx`` = 4 quad (``doc/budgets.rst``, section 2).
+at most −119 mV for the ``Nx`` = 4 quad (``doc/budgets.rst``, section 2). The
+crossings are in ``doc/corner_crossings.rst``.
 
 =============  ====================  ====================
 Corner         ``vctrl`` = 1.2 V     ``vctrl`` = 0 V
 =============  ====================  ====================
-``tt``         +336.5 mV             −281.2 mV
-``slow_hot``   +290.0 mV             −182.4 mV
-``fast_cold``  +330.9 mV             −334.5 mV
+``tt``         +358.6 mV             −284.5 mV
+``slow_hot``   +249.7 mV             −243.0 mV
+``fast_cold``  +412.1 mV             −277.0 mV
 =============  ====================  ====================
 
 4. Bandwidth trials
@@ -136,7 +241,7 @@ The plan's own sizes (``Nx`` = 2 quad, 12 stage-2 units, RC2 = 100 Ω) reach
 and its low fT costs more than its smaller collector capacitance saves, so
 ``Nx`` = 4 lifts the bandwidth to 10.2 GHz. Going from 12 to 8 stage-2 units
 takes it to 12.6 GHz at 13.8 dB, and RC2 = 120 Ω trades 0.3 GHz of that for
-0.5 dB of gain. The committed sizing gives 14.27 dB and 12.30 GHz at
+0.5 dB of gain. The committed sizing gives 14.25 dB and 12.30 GHz at
 ``slow_hot`` with at most 0.23 dB of peaking, against the schematic targets of
 13 dB, 11.5 GHz and 0.7 dB. The emitter zero was not moved.
 
@@ -152,12 +257,12 @@ the 40-sample Monte Carlo of the whole schematic.
 Corner         Budget σ   Monte Carlo σ      Target σ
 =============  =========  =================  ===========
 ``tt``         0.542 mV   0.513 mV           0.70 mV
-``slow_hot``   0.762 mV   0.714 mV           0.75 mV
+``slow_hot``   0.762 mV   0.712 mV           0.75 mV
 =============  =========  =================  ===========
 
 The Monte Carlo figures come from ``signoff sim signoff/driver.toml offset
 --schematic --samples 40`` with seeds 1 to 40. Over 300 samples (``make mc``,
-``doc/monte_carlo.rst``) the sigma is 0.542 mV at ``tt`` and 0.748 mV at
+``doc/monte_carlo.rst``) the sigma is 0.542 mV at ``tt`` and 0.750 mV at
 ``slow_hot``, with means of 0.02 and 0.03 mV. The budget's largest terms at
 ``slow_hot`` are the input pair (0.55 mV) and stage 2 over the stage-1 gain
 (0.48 mV). The budget sits 0.012 mV above the ``slow_hot`` target. Twelve
@@ -198,7 +303,7 @@ and the wired figures from ``make trials``.
    * - ``gain_max``
      - ≥ 12 dB
      - 15.80 dB
-     - 14.27 dB
+     - 14.25 dB
      - 16.90 dB
      - met
    * - ``bandwidth``
@@ -215,27 +320,45 @@ and the wired figures from ``make trials``.
      - missed without wiring; 0.00, 0.00 and 0.21 dB with 40 fF
    * - ``gain_range``
      - ≥ 20 dB
-     - 83.1 dB
-     - 36.3 dB
-     - 133.8 dB
+     - 84.1 dB
+     - 50.8 dB
+     - 109.2 dB
      - met
+   * - ``gain_monotonic``
+     - ≤ 0.1 dB
+     - 0 dB
+     - 0 dB
+     - 5 × 10⁻⁵ dB
+     - met
+   * - ``gain_supply``
+     - ≤ 1 dB
+     - 0.03 dB
+     - 0.04 dB
+     - 0.12 dB
+     - met
+   * - ``control_current``
+     - ≤ 30 µA
+     - 27.0 µA
+     - 21.7 µA
+     - 33.3 µA
+     - missed at ``fast_cold`` (section 3)
    * - ``supply_current``
      - ≤ 12 mA
-     - 10.78 mA
-     - 10.57 mA
-     - 11.03 mA
+     - 10.76 mA
+     - 10.55 mA
+     - 11.01 mA
      - met
    * - ``vce_dc``
      - ≤ 1.5 V
-     - 1.220 V
-     - 1.203 V
-     - 1.229 V
+     - 1.218 V
+     - 1.200 V
+     - 1.227 V
      - met
    * - ``vce_transient``
      - ≤ 1.5 V
-     - 1.301 V
-     - 1.293 V
-     - 1.297 V
+     - 1.299 V
+     - 1.289 V
+     - 1.296 V
      - met
    * - ``offset_nominal``
      - ±3 mV
@@ -262,9 +385,9 @@ Row                      Limit            Result on the schematic
 =======================  ===============  =========================================
 ``offset``               ±3 mV,           −1.41 to +1.66 mV at ``tt``
                          mean ± 3σ        (σ 0.513 mV)
-``offset_hot``           ±3 mV,           −1.97 to +2.31 mV at ``slow_hot``
-                         mean ± 3σ        (σ 0.714 mV)
-``gain_range_mismatch``  ≥ 20 dB in       78.2 to 87.0 dB at ``tt``
+``offset_hot``           ±3 mV,           −1.96 to +2.32 mV at ``slow_hot``
+                         mean ± 3σ        (σ 0.712 mV)
+``gain_range_mismatch``  ≥ 20 dB in       79.7 to 89.1 dB at ``tt``
                          every sample
 =======================  ===============  =========================================
 
@@ -272,8 +395,8 @@ Row                      Limit            Result on the schematic
 ---------------
 
 The stretch rows are measured and printed and gate nothing. Their results on
-the schematic (``signoff sim signoff/driver.toml compression noise psrr
---schematic``, and ``--samples 40`` for ``psrr_mismatch``) are listed below.
+the schematic (``signoff run signoff/driver.toml``, 40 samples for
+``psrr_mismatch``) are listed below.
 
 =======================  ===============  ======================================
 Row                      Limit            Result on the schematic
@@ -282,14 +405,17 @@ Row                      Limit            Result on the schematic
                                           ``slow_hot``, 312 at ``fast_cold``;
                                           missed at ``fast_cold``
 ``input_noise``          ≤ 2 nV/√Hz       0.95, 1.23 and 0.76 nV/√Hz
-``psrr``                 ≥ 40 dB          249 to 269 dB, which means nothing
+``psrr``                 ≥ 40 dB          249 to 264 dB, which means nothing
                                           without mismatch
-``psrr_mismatch``        ≥ 40 dB in       70.3 to 98.2 dB at ``tt``
+``psrr_mismatch``        ≥ 40 dB in       70.1 to 94.0 dB at ``tt``
                          every sample
-``bandwidth_source``     ≥ 10 GHz         7.30, 5.55 and 9.56 GHz; 4.55 GHz at
+``bandwidth_source``     ≥ 10 GHz         7.31, 5.54 and 9.61 GHz; 4.54 GHz at
                                           ``slow_hot`` with 40 fF of wiring;
                                           missed
-``input_capacitance``    ≤ 300 fF         485, 574 and 408 fF; missed
+``input_capacitance``    ≤ 300 fF         485, 575 and 407 fF; missed
+``gain_supply_bottom``   ≤ 1 dB           1.76, 1.60 and 2.19 dB over 2.97 to
+                                          3.63 V at ``vctrl`` = 0; missed
+                                          (section 3)
 =======================  ===============  ======================================
 
 The compression bench steps the input from 5 to 200 mV on each input and takes
@@ -332,11 +458,18 @@ Bench               Does
                     same from 50 Ω a side, and the input capacitance of one
                     side at 1 GHz
 ``gain_control``    gain at 100 MHz at ``vctrl`` = 0, 0.6 and 1.2 V, and the
-                    steering voltage at both ends
+                    steering voltage at both ends; short, because the
+                    ``gain_range_mismatch`` row runs it in 40 samples
+``gain_law``        gain at 100 MHz over ``vctrl`` from 0 to 1.2 V in 50 mV
+                    steps, the largest fall between steps, the slope at the
+                    middle (0.6 V), the steering at the middle and the top,
+                    and the spread of the gain over 2.97, 3.3 and 3.63 V at
+                    the middle and at ``vctrl`` = 0
 ``offset``          DC sweep of the input difference over ±60 mV in 1 mV steps
                     at ``vctrl`` = 1.2 V; the null of the output is
                     interpolated
-``dc``              supply current plus ``iref`` at ``vctrl`` = 0 and 1.2 V
+``dc``              supply current plus ``iref`` at ``vctrl`` = 0 and 1.2 V,
+                    and the larger current into ``vctrl``
 ``compression``     fundamental of the output at 1 GHz over nine input
                     steps, 4 ns each; the 1 dB point is interpolated
 ``noise``           output noise at 1 GHz referred to the input
@@ -351,7 +484,25 @@ Bench               Does
 Every bench sets start values on the reference pin and the tail nodes,
 because from zero the first Newton step lets the self-heating of the
 ``npn13G2`` model turn to NaN, and a fresh operating point at the highest
-input common mode then fails at ``tt``.
+input common mode then fails at ``tt``. Every bench takes the reference
+current as the parameter ``iref`` (section 1).
+
+Every deck also starts the stage-1 and stage-2 output and emitter nodes near
+their levels. That cuts the Newton iterations of one operating point at ``tt``
+from about 660 to about 15, and with the interface of section 3 it is needed:
+with the reference pin and tail nodes alone, sample 78 of the 300-sample
+offset run (``make mc``) lost its operating point at −60 mV of input
+difference, and with the output nodes added it converges. With them,
+``gain_control`` over its 3 corners and 40 samples ran in 22 s on 8 cores,
+against 59 s for ``tt`` and its samples with the old start values. A 25-point
+sweep in place of the three points took 56 s for ``tt`` and its 40 samples.
+Every operating point will cost more on the extracted netlist, so the sweep
+was put in ``gain_law``, which runs at the three corners only:
+9 s at ``tt``, 45 s at ``fast_cold`` and 102 s at ``slow_hot``, where about
+400 iterations per operating point remain whatever the start values. Each
+step of the supply in ``gain_law`` sets ``vdd`` as the parameter and resets
+the netlist, because altering the source alone left start values above the
+new supply and one sample failed to converge.
 
 11. Faults
 ----------
@@ -367,4 +518,12 @@ Fault                      Patch                                  Must fail
 ``half_emitter_nominal``   the same                               ``spec:offset_nominal``
 ``tail_two_to_one``        the 1:60 group doubled                 ``spec:supply_current``
                            (``tail_two_to_one.patch``)
+``gate_to_ground``         gate B on its first divider, one leg   ``spec:gain_supply``
+                           from ``vdd`` and two to ``vss``
+                           (``gate_to_ground.patch``)
 =========================  =====================================  ====================
+
+Each fault entry of ``signoff run signoff/driver.toml`` fails its row. In the
+``gate_to_ground`` copy the gain at ``vctrl`` = 0.6 V spreads 14.5 to 28.9 dB
+over supply at the three corners (``signoff sim`` of ``gain_law`` on the
+patched schematic), because the centre of the law moves to about 1 V.

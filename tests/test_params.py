@@ -52,6 +52,8 @@ REFUSED = [
     ("hvnmos_mirror_bank", {"rows": 4}, "rows"),
     ("hvnmos_mirror_bank", {"length": 0.45}, "length"),
     ("hvnmos_mirror_bank", {"kit": "nokit"}, "kit"),
+    ("rppd_load_pair", {"resistance": -5}, "resistance"),
+    ("rppd_load_pair", {"resistance": 0.99}, "resistance"),
     ("rppd_load_pair", {"segments": 1}, "segments"),
     ("rppd_load_pair", {"segments": 3}, "segments"),
     ("cmim_array", {"rows": 2, "columns": 2}, "rows"),
@@ -82,6 +84,20 @@ def test_refused_with_parameter_named(cell, given, name):
                                          ("hbt_steering_quad", {"nx": 1}), ("hbt_steering_quad", {"nx": 10})])
 def test_accepted(cell, given):
     make_params(cell, given)
+
+
+@pytest.mark.parametrize("value", [-5, 0.99])
+def test_resistance_is_refused_in_ohm(value):
+    with pytest.raises(ParameterError) as refused:
+        make_params("rppd_load_pair", {"resistance": value})
+    assert str(refused.value) == f"resistance: {value} ohm is below 1.0 ohm"
+
+
+def test_least_resistance_passes_its_own_check():
+    # 1 ohm is too short to draw, so the refusal moves on to the segment length
+    with pytest.raises(ParameterError) as refused:
+        make_params("rppd_load_pair", {"resistance": 1.0})
+    assert refused.value.name == "segments"
 
 
 def test_refused_cells_leave_no_file(tmp_path):

@@ -19,7 +19,7 @@ WORK = ROOT / "build" / "crossings"
 REPORT = ROOT / "doc" / "corner_crossings.rst"
 
 # (config, benches, samples, schematic); the driver has no layout yet
-RUNS = (("driver", ("ac", "gain_control", "dc", "vce"), 0, True),
+RUNS = (("driver", ("ac", "gain_control", "gain_law", "dc", "vce"), 0, True),
         ("primitives", ("mirror", "pair"), 40, False))
 
 ABOUT = {
@@ -102,8 +102,8 @@ def report(rows, steering):
     return "\n".join(lines) + "\n"
 
 
-ROWS = ("gain_max", "bandwidth", "peaking", "gain_range", "supply_current", "vce_dc", "vce_transient", "mirror_ratio",
-        "pair_vbe_mismatch")
+ROWS = ("gain_max", "bandwidth", "peaking", "gain_range", "gain_monotonic", "gain_supply", "supply_current", "vce_dc",
+        "vce_transient", "mirror_ratio", "pair_vbe_mismatch")
 CONFIGS = ("driver.limits.toml", "driver.toml", "primitives.limits.toml", "primitives.toml")
 
 

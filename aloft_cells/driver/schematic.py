@@ -90,6 +90,20 @@ def control_pair(name, units, width, length):
 # Top cell
 # ------------------------------------------------------------------
 
+def dividers(above, below):
+    """Two chains of equal legs, vdd to ga to vctrl and vdd to gb to vss, one leg of each in every pair."""
+    count = above + below
+
+    def chain(gate, end):
+        taps = [f"{gate}{k}" for k in range(1, count - 1)]
+        return ["vdd", *taps[:above - 1], gate, *taps[above - 1:], end]
+
+    chain_a = chain("ga", "vctrl")
+    chain_b = chain("gb", "vss")
+    return [f"xdiv{k + 1:<3d} {chain_a[k]:<4s} {chain_a[k + 1]:<4s} {chain_b[k]:<4s} {chain_b[k + 1]:<4s} vss  vdd  "
+            "rppd_load_pair_divider" for k in range(count)]
+
+
 def top(s: Sizes):
     _, load_length = segment(s.output_load, 1, s.output_load_width)
     return [
@@ -107,15 +121,13 @@ def top(s: Sizes):
         f"Rload   outp outn vss  rppd w={microns(s.output_load_width)} l={microns(load_length)} b=0",
         "* tails and the interface bias from one mirror bank",
         "xbank   iref t1   mid  ti   vss  vdd  hvnmos_mirror_bank_driver",
-        "* gain-control interface: vctrl through a divider onto the gate of A, whose",
-        "* drain pulls the dump bases down; B holds the load bases at a fixed tap",
-        "xcg     bd   bl   sa   sb   ga   gb   vss  vdd  hvnmos_cg_pair_driver",
-        "xrs     sa   ti   sb   ti   vss  vdd  rppd_load_pair_rs",
+        "* gain-control interface: the gates sit on equal dividers from vdd, A's to",
+        "* vctrl and B's to ground, so vdd drops out of their difference; half the",
+        "* tail through both legs of xrs in the source of A sets the centre of the law",
+        "xcg     bd   bl   sa   ti   ga   gb   vss  vdd  hvnmos_cg_pair_driver",
+        "xrs     sa   sm   sm   ti   vss  vdd  rppd_load_pair_rs",
         "xrl     vdd  bl   vdd  bd   vss  vdd  rppd_load_pair_rl",
-        "xdiv1   vdd  gn1  gn1  ga   vss  vdd  rppd_load_pair_divider",
-        "xdiv2   ga   gn2  gn2  gn3  vss  vdd  rppd_load_pair_divider",
-        "xdiv3   gn3  vctrl vdd gb   vss  vdd  rppd_load_pair_divider",
-        "xdiv4   gb   gn4  gn4  vss  vss  vdd  rppd_load_pair_divider",
+    ] + dividers(*s.divider_legs) + [
         ".ends vga_driver",
     ]
 
@@ -132,7 +144,7 @@ def text(s: Sizes = SIZES):
         resistors("rppd_load_pair_rc2", s.load2),
         bank("hvnmos_mirror_bank_driver", (s.tail1, s.tail2, s.control_tail), s.bank_width, s.bank_length),
         control_pair("hvnmos_cg_pair_driver", s.control_units, s.control_width, s.control_length),
-        resistors("rppd_load_pair_rs", s.control_source),
+        resistors("rppd_load_pair_rs", s.control_offset),
         resistors("rppd_load_pair_rl", s.control_load),
         resistors("rppd_load_pair_divider", s.divider),
         top(s),

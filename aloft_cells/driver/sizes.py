@@ -51,9 +51,10 @@ class Sizes:
     control_units: int = 2                              # per side
     control_width: float = 10.0
     control_length: float = 1.0
-    control_source: Resistors = Resistors(1e3, 1.0, 2)
+    control_offset: Resistors = Resistors(900.0, 1.0, 2)  # both legs in series in the source of A
     control_load: Resistors = Resistors(4e3, 1.0, 2)
-    divider: Resistors = Resistors(25e3, 0.5, 2)        # four pairs, two chains of five and three legs
+    divider: Resistors = Resistors(25e3, 0.5, 2)        # one leg of each chain in every pair
+    divider_legs: tuple = (2, 3)                        # legs above and below each gate
 
     # tail mirror bank
     bank_width: float = 10.0

@@ -52,7 +52,7 @@ class Params:
 
     def check(self):
         params.kit_name(self.kit)
-        params.length("resistance", self.resistance, 1.0)
+        params.resistance("resistance", self.resistance, 1.0)
         params.length("width", self.width, 0.5)
         if abs(self.width / GRID_UM - round(self.width / GRID_UM)) > 1e-6:
             raise params.ParameterError("width", f"{self.width} um is off the 10 nm grid, where the rppd PCell draws no contacts")

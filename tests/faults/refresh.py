@@ -44,7 +44,7 @@ def refresh(path):
 
 
 def main(argv):
-    paths = [Path(name) for name in argv] or sorted(FAULTS.glob("*.patch"))
+    paths = [Path(name).resolve() for name in argv] or sorted(FAULTS.glob("*.patch"))
     for path in paths:
         try:
             print(f"{path.name}: {refresh(path)}")

@@ -69,6 +69,8 @@ The Makefile targets are listed below.
 | `make trials` | sizing trials of `vga_driver` on a copy of the schematic with 40 fF of wiring per node, into `doc/driver_trials.rst` (about 30 min, outside CI) |
 | `make mc` | every row with samples at 300 seeds, with its 40-seed figure beside it, into `doc/monte_carlo.rst` and two offset histograms (about 20 min, outside CI) |
 | `python -m aloft_cells.analysis.crossings` | the shortest benches of the driver and the primitives at the four corner crossings, into `doc/corner_crossings.rst` (a few minutes, outside CI) |
+| `python -m aloft_cells.driver.law_plot` | gain against `vctrl` of the committed schematic and of the first interface, at three corners and at three supplies, into `doc/gain_law.png` and `doc/gain_law.csv` (about 5 min, outside CI) |
+| `python -m aloft_cells.analysis.gain_law` | gain at the middle of the control law by hand, from the quad's steering curve, against the `gain_law` bench (about 2 min, outside CI) |
 | `python -m aloft_cells.analysis.input_capacitance` | input capacitance of `vga_driver` by hand from the operating point of one input unit |
 | `make budgets` | quad `Nx`, steering settings, unit counts, and the offset, gain-range, DC level and current budgets of `vga_driver` from the unit data (`doc/budgets.rst`); `python -m aloft_cells.analysis.budgets --compare` also runs the second simulations (about 10 min) |
 
