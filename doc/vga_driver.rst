@@ -405,7 +405,7 @@ Row                      Limit            Result on the schematic
                                           ``slow_hot``, 312 at ``fast_cold``;
                                           missed at ``fast_cold``
 ``input_noise``          ≤ 2 nV/√Hz       0.95, 1.23 and 0.76 nV/√Hz
-``psrr``                 ≥ 40 dB          249 to 264 dB, which means nothing
+``psrr``                 ≥ 40 dB          248 to 267 dB, which means nothing
                                           without mismatch
 ``psrr_mismatch``        ≥ 40 dB in       70.1 to 94.0 dB at ``tt``
                          every sample
