@@ -440,7 +440,7 @@ the steering devices make up most of the rest.
 The ``psrr`` bench drives ``vdd`` with 1 V of AC at 100 MHz and divides the
 differential gain by the differential output from ``vdd``. The symmetric
 schematic gives no differential output from ``vdd`` beyond numerical noise,
-so the locked row reads 249 to 269 dB, and the project's row holds the same
+so the locked row reads 248 to 267 dB, and the project's row holds the same
 figure in each of 40 mismatch samples. The outputs follow ``vdd`` in common
 mode at −0.79 dB (``supply_common_db``), because RC2 hangs from ``vdd``.
 
