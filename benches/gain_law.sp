@@ -29,7 +29,7 @@ let points = 25
 let centre = floor(middle / pitch + 0.5)
 
 * Vectors made before the first analysis outlive every plot that follows.
-let law      = vector(25)
+let law      = vector(points)
 let steer    = vector(2)
 let supplies = vector(3)
 let held     = vector(6)

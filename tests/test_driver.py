@@ -8,8 +8,8 @@ import numpy as np
 import pytest
 
 from aloft_cells.driver import schematic, trial
-from aloft_cells.generate import make_params
 from aloft_cells.driver.sizes import SIZES, Pair
+from aloft_cells.generate import make_params
 
 
 def test_committed_schematic_is_what_the_writer_gives():

@@ -71,6 +71,14 @@ def test_reading_a_broken_run_fails(case, error):
         gain_law.read((LOGS / case).read_text())
 
 
+def test_a_sim_folder_without_every_corner_fails(tmp_path):
+    folder = tmp_path / "spec" / "gain_law" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text((LOGS / "tt.txt").read_text())
+    with pytest.raises(SimulationError, match="slow_hot, fast_cold"):
+        gain_law.logs(tmp_path)
+
+
 def test_committed_run_agrees_with_the_measured_quad():
     figures = gain_law.read((LOGS / "tt.txt").read_text())
     bench, hand = gain_law.compare(figures, budgets.Measured().steering(SIZES.quad_nx, "tt"))

@@ -68,16 +68,21 @@ def compare(figures, curve):
 # Runs
 # ------------------------------------------------------------------
 
+def logs(folder):
+    """{corner: run log text} of a signoff sim folder of the gain_law bench; every corner must be there."""
+    paths = {corner: Path(folder) / "spec" / "gain_law" / corner / "run.log" for corner in CORNERS}
+    if missing := [corner for corner, path in paths.items() if not path.is_file()]:
+        raise SimulationError(f"no gain_law run.log at {', '.join(missing)} under {folder}")
+    return {corner: path.read_text() for corner, path in paths.items()}
+
+
 def simulate(work=WORK):
     command = ["signoff", "sim", "signoff/driver.toml", "gain_law", "--schematic", "--corner", ",".join(CORNERS),
                "--out", str(work)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     Path(work).mkdir(parents=True, exist_ok=True)
     (Path(work) / "sim.txt").write_text(done.stdout + done.stderr)
-    logs = {corner: Path(work) / "spec" / "gain_law" / corner / "run.log" for corner in CORNERS}
-    if missing := [corner for corner, log in logs.items() if not log.is_file()]:
-        raise SimulationError(f"signoff sim left no run.log at {', '.join(missing)}; see {work}/sim.txt")
-    return {corner: log.read_text() for corner, log in logs.items()}
+    return logs(work)
 
 
 def main(argv=None):
@@ -85,10 +90,7 @@ def main(argv=None):
     parser.add_argument("--logs", type=Path, help="a signoff sim folder to read instead of running one")
     args = parser.parse_args(argv)
     try:
-        if args.logs:
-            texts = {corner: (args.logs / "spec" / "gain_law" / corner / "run.log").read_text() for corner in CORNERS}
-        else:
-            texts = simulate()
+        texts = logs(args.logs) if args.logs else simulate()
         units = budgets.Measured()
         rows = []
         for corner in CORNERS:

@@ -9,9 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from ..analysis.spice import NUMBER
+from ..analysis.spice import NUMBER, ROOT
 
-ROOT = Path(__file__).resolve().parents[2]
 COMMAND = "python -m aloft_cells.driver.law_plot"
 WORK = ROOT / "build" / "law"
 PICTURE = ROOT / "doc" / "gain_law.png"
