@@ -14,21 +14,31 @@ SOURCES  = $(shell find aloft_cells -name '*.py')
 CELLS    = $(shell $(PYTHON) -c 'from aloft_cells.library import CELLS; print(*CELLS)')
 MATCHED  = $(shell $(PYTHON) -c 'from aloft_cells.library import MATCHED; print(*MATCHED)')
 
-.PHONY: layout netlists schematics test check-rings lvs-kit signoff characterise ft-study budgets trials mc clean
+.PHONY: layout driver-cells netlists schematics test check-rings lvs-kit signoff characterise ft-study budgets trials \
+        trials-extracted coupling mc clean
 
 # ------------------------------------------------------------------
 # Layout and netlists
 # ------------------------------------------------------------------
 
-layout: $(GDS)/.built
+layout: $(GDS)/.built driver-cells
 
 $(GDS)/.built: $(SOURCES)
 	@mkdir -p $(GDS)
 	$(KLAYOUT) -zz -r aloft_cells/build.py -rd library=$(GDS)
 	@touch $@
 
+# the primitives at the sizes of vga_driver, named as its subcircuits
+driver-cells: $(GDS)/driver/.built
+
+$(GDS)/driver/.built: $(SOURCES)
+	@mkdir -p $(GDS)/driver
+	$(PYTHON) -m aloft_cells.driver.cells --folder $(GDS)/driver
+	@touch $@
+
 netlists: layout
 	$(SIGNOFF) extract signoff/primitives.toml
+	$(SIGNOFF) extract signoff/driver_cells.toml
 
 schematics:
 	$(PYTHON) -m aloft_cells.driver.schematic
@@ -48,6 +58,7 @@ lvs-kit: layout
 
 signoff: layout
 	$(SIGNOFF) run signoff/primitives.toml
+	$(SIGNOFF) run signoff/driver_cells.toml
 	$(SIGNOFF) run signoff/driver.toml
 
 # ------------------------------------------------------------------
@@ -65,6 +76,12 @@ budgets:
 
 trials:
 	$(PYTHON) -m aloft_cells.driver.trials
+
+trials-extracted:
+	$(PYTHON) -m aloft_cells.driver.trials --extracted
+
+coupling: netlists
+	$(PYTHON) -m aloft_cells.analysis.coupling --wiring 20
 
 mc: layout
 	$(PYTHON) -m aloft_cells.analysis.monte_carlo

@@ -3,7 +3,10 @@ offset  vga_driver input offset at maximum gain
 * offset.sp     input difference that nulls the differential output
 * ------------------------------------------------------------------
 * The sweep spans +-60 mV, past the 18 mV of a halved input device,
-* in 1 mV steps; the null is interpolated between two points.
+* in 1 mV steps; the null is interpolated between two points.  It is
+* run as two halves from zero outwards, because a sweep that starts at
+* -60 mV, with both stages switched far from the start values, lost its
+* first operating point in one of 300 samples at slow_hot.
 
 .param vin = {vdd-1.2}
 .param iref = 100u
@@ -24,9 +27,45 @@ xdut  inp   inn   outp  outn  vctrl iref  vdd   0     vga_driver
 + v(xdut.o1p)={vdd-0.2} v(xdut.o1n)={vdd-0.2} v(outp)={vdd-0.36} v(outn)={vdd-0.36} v(xdut.e2p)={vdd-1.05} v(xdut.e2n)={vdd-1.05}
 
 .control
-dc vid -60m 60m 1m
-let output = v(outp) - v(outn)
-meas dc null when output = 0 cross = 1
+* both halves start at zero, where the start values hold
+let half = 60
+let xs = vector(2 * half + 1)
+let ys = vector(2 * half + 1)
+dc vid 0 -60m -1m
+let down = v(outp) - v(outn)
+let k = 0
+while k le half
+  let xs[half - k] = -k * 1m
+  let ys[half - k] = down[k]
+  let k = k + 1
+end
+dc vid 0 60m 1m
+let up = v(outp) - v(outn)
+let k = 0
+while k le half
+  let xs[half + k] = k * 1m
+  let ys[half + k] = up[k]
+  let k = k + 1
+end
+* first crossing from the negative end, interpolated as meas does
+let found = 0
+let null = 0
+let k = 0
+while k lt 2 * half
+  if found = 0
+    if ys[k] * ys[k + 1] le 0
+      if ys[k + 1] ne ys[k]
+        let null = xs[k] - ys[k] * (xs[k + 1] - xs[k]) / (ys[k + 1] - ys[k])
+        let found = 1
+      end
+    end
+  end
+  let k = k + 1
+end
+if found = 0
+  echo no null within the sweep
+  quit 1
+end
 let vos_mv = -null * 1000
 print vos_mv
 .endc

@@ -187,11 +187,12 @@ below.
 3. Cases of the third round
 ---------------------------
 
-The third round read the plan for the layout. Cases 17, 18, 19 and 21 concern
-the layout, the extraction and the fault copies of the driver, which are not
-drawn yet, and are held in ``signoff/pending`` under ``todo:cell:vga_driver``
-and ``todo:fault:shorted_load`` until the steps that draw them. The case that
-the schematic can hold is listed below.
+The third round read the plan for the layout. Cases 18, 19 and 21 concern the
+layout, the extraction and the fault copies of the driver, which are not drawn
+yet, and are held in ``signoff/pending`` under ``todo:cell:vga_driver`` and
+``todo:fault:shorted_load`` until the steps that draw them. Case 17 is held on
+the primitives, which are drawn at the driver's sizes, and case 20 on the
+schematic. Both are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -201,6 +202,23 @@ the schematic can hold is listed below.
      - Case
      - Fix
      - Test or run
+   * - 17
+     - ``hbt_pair_abba`` ran both sides' collector and base tracks side by
+       side at 0.3 µm in every row. At the driver's sizes the input pair held
+       197 fF from ``c1`` to ``c2``, and with the signal-path primitives
+       extracted and 20 fF of wiring a node the driver reached 4.98 GHz at
+       ``slow_hot``.
+     - Rows face each other in pairs and share their channels, whose two
+       tracks lie at the opposite edges; the load pairs' end tracks are 2 µm
+       apart; stage 2 has 6 units in one row, RE1 is 4 Ω and RC1 130 Ω. Each
+       internal node has a budget of capacitance to ground plus twice the
+       coupling (``doc/vga_driver.rst``, section 4).
+     - The trials with extracted primitives (``make trials-extracted``,
+       ``doc/driver_trials_extracted.rst``); the twelve wiring rows of
+       ``signoff/driver_cells.toml``, which hold each primitive's share of the
+       node budget; the fault ``tracks_side_by_side``, which fails
+       ``input_collectors``; ``tests/test_pair_tracks.py``, which holds the two
+       sides' Metal3 at least 1.5 µm apart.
    * - 20
      - The gain law had no row that could fail, and gate B at 2/3 ``vdd``
        moved the control point by 55 mV over ±10 % of supply (3.5 dB at the

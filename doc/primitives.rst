@@ -28,12 +28,31 @@ is run at ``slow_hot`` as well.
 ----------------
 
 A pair of ``npn13G2`` groups, A (``c1``, ``b1``, ``e1``) and B (``c2``, ``b2``,
-``e2``), in rows of A B B A and B A A B. The bottom half of the array is the
-top half turned by 180° about the centre with A and B exchanged, so the
-wiring of ``e2`` is exactly the wiring of ``e1`` turned about the centre, with
-the same lengths, widths and via counts. A reflection cannot give this,
-because both emitter nets cross every axis of the array. Every row ends in a
-dummy unit with collector, base and emitter on ``vss``.
+``e2``), in rows of A B B A. The bottom half of the array is the top half
+turned by 180° about the centre with A and B exchanged, so the wiring of
+``e2`` is exactly the wiring of ``e1`` turned about the centre, with the same
+lengths, widths and via counts. A reflection cannot give this, because both
+emitter nets cross every axis of the array. Every row ends in a dummy unit
+with collector, base and emitter on ``vss``.
+
+Where the row length is a multiple of 4, every row of the top half reads
+A B B A and balances on its own; other lengths alternate A B B A and B A A B
+so that the rows balance in pairs. The rows face alternately up and down, so
+two rows face each other across every channel between them and share its
+Metal3 tracks: collector channels and base channels alternate, and half as
+many collector tracks run as there are rows. In each channel the two sides'
+tracks lie at its opposite edges, at least 1.5 µm apart (2.14 µm in a base
+channel and 3.06 µm in a collector channel of ``Nx`` = 1 units). The rows
+facing each other across a channel put one group in every column, except at
+the centre, where the turned half meets the top half; there the unit above the
+channel takes its stub right of centre and the unit below left of centre, so
+the two stubs never touch. The emitter tracks run on Metal4 over the units,
+and the emitter trunk sits between the collector and base trunks of its side,
+so a side's collector and base never run side by side. ``outer`` chooses the
+channel kind at the top and bottom edges, which serves one row only: ``b``
+puts the fewest collector tracks in the array and ``c`` the fewest base
+tracks. The far track of an edge channel keeps 2.5 µm from the ring, which
+would otherwise load one side alone.
 
 The ports are listed below.
 
@@ -58,6 +77,7 @@ Parameter    Default      Range
 ``units``    8            units per side, at least 1
 ``nx``       2            ``Nx`` of every unit, 1 to 10; ``le`` is 0.9 µm
 ``rows``     squarest     1, or an even count; the rows must be common-centroid
+``outer``    ``b``        channel kind at the array's edges, ``b`` or ``c``
 ``ring``     0.6, 1.0,    p+ width, n+ width and n-well to p+ spacing in µm
              0.6
 ===========  ===========  ====================================================
@@ -65,8 +85,14 @@ Parameter    Default      Range
 One row needs a multiple of 4 units per row, so the count of units per side
 must be even. More rows come in pairs, and a row length that is not a multiple
 of 4 needs an even count of rows per half. The library cell (8 units per side,
-4 rows of 4) measures 66.66 × 34.80 µm (2319.8 µm²). The driver's 48 units per
-side fit 12 rows of 8.
+4 rows of 4) measures 66.66 × 42.14 µm (2809.1 µm²). With both sides' tracks
+side by side at 0.3 µm in every row it measured 66.66 × 34.80 µm
+(2319.8 µm²), and its extracted netlist held 20.9 fF from ``c1`` to ``c2`` and
+25.5 fF from ``b1`` to ``b2``. The shared channels bring these to 2.2 fF and
+3.2 fF, with 8.7 fF from ``c1`` and 10.8 fF from ``b1`` to ``vss``
+(``make netlists``, ``signoff extract signoff/primitives.toml``). The driver's
+sizes are extracted in ``signoff/driver_cells.toml`` (``doc/vga_driver.rst``,
+section 4).
 
 The matching of the two groups is measured by ``benches/pair.sp`` on the
 extracted cell. Each group is diode-connected and carries 20 µA per unit (the
@@ -377,8 +403,23 @@ Parameter       Default    Range
 ==============  =========  ===================================================
 
 The segment length comes from 260 Ω per square and 35 Ω·µm at each head, so
-the default segments are 2.4 × 7.115 µm and a leg covers 68.3 µm². The cell
-measures 44.36 × 19.34 µm (857.7 µm²).
+the default segments are 2.4 × 7.115 µm and a leg covers 68.3 µm². The two
+tracks at each end of the row are 2 µm apart, so that the legs' ends, which
+in the driver are the two sides of one stage node, couple little. The cell
+measures 44.36 × 22.73 µm (1008.5 µm²). With the tracks 0.3 µm apart it
+measured 44.36 × 19.34 µm (857.7 µm²), and at the driver's RC1 size the
+extraction held 5.5 fF from ``a2`` to ``b2``; at 2 µm it holds 1.3 fF.
+
+The coupling from ``a2`` to ``b2`` of the library cell is worked out by hand
+from its drawn metal (``python -m aloft_cells.analysis.sidewall``, run by
+pytest): the facing edges of the two nets on Metal2 and Metal3, each run over
+its spacing with Magic's sidewall rule of the kit (37.679 aF/µm over
+s − 0.045 µm on Metal3), plus the overlap and fringe where a ``b2`` stub
+crosses the ``a2`` track. That gives 1.185 fF against 1.254 fF in the
+extracted netlist. The same sum gives 1.212 fF against 1.289 fF for the
+driver's RC1, 2.08 fF against 2.18 fF for ``c1`` to ``c2`` of the library
+pair, and 21.19 fF against 20.81 fF for ``c1`` to ``c2`` of the driver's input
+pair.
 
 The characterisation rows are stretch rows, measured by
 ``benches/load_pair.sp`` with 1 mA in each leg. The results are listed below.

@@ -17,8 +17,11 @@ an ``sg13_hv_nmos`` pair. Every device sits in a library primitive, and the
 top cell adds only wiring and the 100 Ω load.
 
 This sheet covers the schematic (``schematics/vga_driver.spice``, written by
-``make schematics`` from ``aloft_cells/driver/sizes.py``). The layout is not
-drawn yet, so every row of ``signoff/driver.toml`` is held on the schematic.
+``make schematics`` from ``aloft_cells/driver/sizes.py``). The top-level
+layout is not drawn yet, so every row of ``signoff/driver.toml`` is held on the
+schematic. The primitives are drawn at the driver's sizes and signed off in
+``signoff/driver_cells.toml``, and section 4 judges the driver with them
+extracted.
 
 1. Ports
 --------
@@ -35,7 +38,7 @@ Port       Direction  Description
 ``vctrl``  input      gain control, 0 to 1.2 V, maximum gain at 1.2 V;
                       sinks up to 33 µA (section 3)
 ``iref``   input      100 µA sourced into the pin, which sits near 1.1 V;
-                      75 to 109 µA holds the rows named below
+                      70 to 109 µA holds the rows named below
 ``vdd``    supply     3.3 V ± 10 %
 ``vss``    supply     ground and substrate
 =========  =========  ====================================================
@@ -43,13 +46,14 @@ Port       Direction  Description
 Every tail is a copy of ``iref``, so the reference current moves the supply
 current, the gain and the steering. The benches take it as the parameter
 ``iref`` (100 µA by default). With ``signoff sim signoff/driver.toml dc ac
-gain_control --samples 0 --at iref=70u,80u,90u,100u,105u,110u,115u,120u`` on
-the schematic, and runs at 75, 76, 109 and 109.5 µA at the two edges, the rows ``supply_current`` and ``gain_max`` and the
-steering bounds of section 3 hold at every corner from 75 to 109 µA. The low
-edge is set by ``gain_max`` at ``slow_hot`` (12.01 dB at 75 µA) and the high
-edge by ``supply_current`` at ``fast_cold`` (11.96 mA at 109 µA, 12.01 mA at
-109.5 µA). The steering at maximum gain falls as the reference rises and
-reaches the +204 mV bound at ``slow_hot`` near 115 µA, and the steering at
+gain_control --samples 0 --at iref=55u,60u,65u,70u,75u,109u,110u`` on the
+schematic, the rows ``supply_current`` and ``gain_max`` and the steering
+bounds of section 3 hold at every corner from 70 to 109 µA. The low edge is
+set by ``gain_max`` at ``slow_hot`` (12.06 dB at 70 µA, 11.29 dB at 65 µA) and
+the high edge by ``supply_current`` at ``fast_cold`` (11.96 mA at 109 µA,
+12.06 mA at 110 µA). The steering at maximum gain falls as the reference
+rises and reaches the +204 mV bound at ``slow_hot`` near 115 µA (a run of the
+sizes before section 4, whose interface is unchanged), and the steering at
 minimum gain stays below −150 mV at every corner from 70 µA up.
 
 2. Circuit
@@ -67,20 +71,21 @@ is drawn from.
      - Size and use
    * - ``xin``
      - ``hbt_pair_abba``
-     - input pair, 96 ``Nx`` = 1 units a side in 12 rows, 20.8 µA a unit
+     - input pair, 96 ``Nx`` = 1 units a side in 12 rows facing in pairs,
+       20.8 µA a unit
    * - ``xre1``
      - ``rppd_load_pair``
-     - input degeneration RE1, 12 Ω a side, four 8 × 1.21 µm segments
+     - input degeneration RE1, 4 Ω a side, four 14 × 0.59 µm segments
    * - ``xquad``
      - ``hbt_steering_quad``
      - steering devices, ``Nx`` = 4, load collectors to the stage-1 outputs
        and dump collectors to ``vdd``
    * - ``xrc1``
      - ``rppd_load_pair``
-     - stage-1 loads RC1, 150 Ω, four 2.6 × 5.73 µm segments a leg
+     - stage-1 loads RC1, 130 Ω, four 2.6 × 4.93 µm segments a leg
    * - ``xstage2``
      - ``hbt_pair_abba``
-     - stage 2, 8 ``Nx`` = 1 units a side in 4 rows, 375 µA a unit
+     - stage 2, 6 ``Nx`` = 1 units a side in one row, 500 µA a unit
    * - ``xre2``, ``xce``
      - ``rppd_load_pair``, ``cmim_array``
      - emitter network, 20 Ω and about 0.85 pF from each emitter to the
@@ -167,19 +172,19 @@ minus the least over 2.97, 3.3 and 3.63 V, with the input common mode at
 Corner         Gain        Slope       Supply spread,        Supply spread,
                                        ``vctrl`` = 0.6 V     ``vctrl`` = 0
 =============  ==========  ==========  ====================  ====================
-``tt``         12.19 dB    32.4 dB/V   0.03 dB (3.49 dB)     1.76 dB (20.0 dB)
-``slow_hot``   8.34 dB     22.0 dB/V   0.04 dB (1.93 dB)     1.60 dB (13.4 dB)
-``fast_cold``  16.11 dB    20.8 dB/V   0.12 dB (4.90 dB)     2.19 dB (26.5 dB)
+``tt``         13.85 dB    32.4 dB/V   0.09 dB (3.49 dB)     1.70 dB (20.0 dB)
+``slow_hot``   9.57 dB     22.0 dB/V   0.08 dB (1.93 dB)     1.56 dB (13.4 dB)
+``fast_cold``  18.19 dB    20.7 dB/V   0.19 dB (4.90 dB)     2.11 dB (26.5 dB)
 =============  ==========  ==========  ====================  ====================
 
-The figures in parentheses are those of the first interface, from the same
-bench in the runs of the plot's generator. The curve rises at every step at
-every corner (row ``gain_monotonic``, largest fall 5 × 10⁻⁵ dB at
-``fast_cold``), and the gain at the middle holds within 0.12 dB over supply
-(row ``gain_supply``).
+The figures in parentheses are those of the first interface at its own sizes
+(commit ``f5edffe``), from the same bench in the runs of the plot's
+generator. The curve rises at every step at every corner (row
+``gain_monotonic``, largest fall 9 × 10⁻⁵ dB at ``fast_cold``), and the gain
+at the middle holds within 0.19 dB over supply (row ``gain_supply``).
 
 Over the rest of the law the supply spread grows toward ``vctrl`` = 0, to
-1.6 to 2.2 dB where the gain is −37 to −92 dB, and the stretch row
+1.6 to 2.1 dB where the gain is −35 to −90 dB, and the stretch row
 ``gain_supply_bottom`` records the miss. Two terms remain, of opposite sense.
 The drain of the interface tail follows the gates, and the bank output gains
 about 2.7 % between 0.7 and 1.1 V of drain, so the tail and with it the
@@ -208,9 +213,9 @@ top steering beyond it is read at the end. The comparison is listed below.
 Corner         Steering,     Steering,     Bench       Hand
                top           middle
 =============  ============  ============  ==========  ==========
-``tt``         +358.6 mV     +29.4 mV      12.19 dB    12.17 dB
-``slow_hot``   +249.7 mV     +1.2 mV       8.34 dB     8.29 dB
-``fast_cold``  +412.1 mV     +67.5 mV      16.11 dB    16.12 dB
+``tt``         +358.5 mV     +29.3 mV      13.85 dB    13.83 dB
+``slow_hot``   +249.6 mV     +1.1 mV       9.57 dB     9.53 dB
+``fast_cold``  +412.1 mV     +67.5 mV      18.19 dB    18.19 dB
 =============  ============  ============  ==========  ==========
 
 The steering voltage at both ends of ``vctrl``, from the ``gain_control``
@@ -221,8 +226,8 @@ crossings are in ``doc/corner_crossings.rst``.
 =============  ====================  ====================
 Corner         ``vctrl`` = 1.2 V     ``vctrl`` = 0 V
 =============  ====================  ====================
-``tt``         +358.6 mV             −284.5 mV
-``slow_hot``   +249.7 mV             −243.0 mV
+``tt``         +358.5 mV             −284.5 mV
+``slow_hot``   +249.6 mV             −242.9 mV
 ``fast_cold``  +412.1 mV             −277.0 mV
 =============  ====================  ====================
 
@@ -230,20 +235,177 @@ Corner         ``vctrl`` = 1.2 V     ``vctrl`` = 0 V
 -------------------
 
 The central trade is the gain-bandwidth of the stage-1 output node against the
-offset at ``slow_hot``. Trials are judged on a copy of the schematic with
-40 fF of lumped wiring capacitance on each internal signal node (``python -m
-aloft_cells.driver.trial 40``), and the committed schematic holds no such
-element. The table of ``make trials`` is in ``doc/driver_trials.rst``. Its
-rows change one thing at a time from the plan's starting point.
+offset at ``slow_hot``. It was judged twice: first on the schematic with lumped
+wiring, then with the signal-path primitives drawn and extracted at the
+driver's sizes.
+
+4.1 Trials on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These trials run on a copy of the schematic with 40 fF of lumped wiring
+capacitance on each internal signal node (``python -m aloft_cells.driver.trial
+40``), and the committed schematic holds no such element. The table of ``make
+trials`` is in ``doc/driver_trials.rst``. Its rows change one thing at a time
+from the plan's starting point.
 
 The plan's own sizes (``Nx`` = 2 quad, 12 stage-2 units, RC2 = 100 Ω) reach
 9.1 GHz at ``slow_hot``. An ``Nx`` = 2 device at 2 mA is in high injection,
 and its low fT costs more than its smaller collector capacitance saves, so
 ``Nx`` = 4 lifts the bandwidth to 10.2 GHz. Going from 12 to 8 stage-2 units
 takes it to 12.6 GHz at 13.8 dB, and RC2 = 120 Ω trades 0.3 GHz of that for
-0.5 dB of gain. The committed sizing gives 14.25 dB and 12.30 GHz at
-``slow_hot`` with at most 0.23 dB of peaking, against the schematic targets of
-13 dB, 11.5 GHz and 0.7 dB. The emitter zero was not moved.
+0.5 dB of gain (row ``rc2_120``, the sizes before section 4.3). The committed
+sizing gives 15.49 dB and 14.05 GHz at ``slow_hot`` with at most 0.57 dB of
+peaking.
+
+4.2 Coupling inside the primitives
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 40 fF of the schematic trials went to ground, but a matched pair's own
+tracks couple its two sides, and a differential signal sees that coupling
+twice. ``make driver-cells`` draws every primitive of the driver at its size,
+named as its subcircuit in the schematic, and ``signoff extract
+signoff/driver_cells.toml`` extracts them with capacitance only. ``make
+coupling`` then sums, on each internal node of the driver, the capacitance of
+the primitives on it to ground, to the node's partner and to other nets. The
+figure of a node is its capacitance to ground and to other nets plus twice
+its coupling to the partner.
+
+The figures are listed below, first for the primitives as they were drawn
+before (at the sizes before section 4.3), then for the new track plans at the
+same sizes, then for the committed sizes. The ``c1`` and ``o1`` figures set
+the bandwidth, while the coupling between the emitters of a pair lies across
+its degeneration and adds to the emitter zero.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 26 26 26
+
+   * - Node
+     - Tracks side by side, sizes before (ground + other, partner, figure)
+     - Shared channels, sizes before
+     - Shared channels, committed sizes
+   * - ``c1p``
+     - 162.4, 197.3, 557.1 fF
+     - 121.6, 20.8, 163.3 fF
+     - 121.6, 20.8, 163.3 fF
+   * - ``o1p``
+     - 22.7, 25.5, 73.8 fF
+     - 20.7, 3.3, 27.2 fF
+     - 15.7, 3.5, 22.7 fF
+   * - ``o1n``
+     - 23.2, 25.5, 74.3 fF
+     - 21.6, 3.3, 28.2 fF
+     - 17.3, 3.5, 24.2 fF
+   * - ``outp``
+     - 24.3, 22.4, 69.2 fF
+     - 21.4, 4.0, 29.4 fF
+     - 15.6, 3.1, 21.8 fF
+   * - ``e1p``
+     - 158.0, 171.1, 500.1 fF
+     - 163.0, 149.8, 462.5 fF
+     - 170.1, 151.0, 472.1 fF
+   * - ``e2p``
+     - 48.4, 48.4, 145.2 fF
+     - 50.6, 42.1, 134.8 fF
+     - 42.3, 38.8, 119.9 fF
+
+The first column is the library as it stood before this step, extracted with
+the same configuration (the trial ``drawn`` below). The shared channels bring
+the coupling of the input pair's collectors from 197 to 21 fF and that of the
+stage-1 output from 25.5 to 3.3 fF, of which the load pair's end tracks gave
+5.5 fF before they were spaced. The collector tracks of the input pair run
+6 channels of about 115 µm a side in place of 12 rows. The emitter couplings stay large
+because both sides' emitter tracks run over every row of units, and they are
+left there. Of the other primitives, the quad couples its load collectors by
+under 0.1 fF and its bases ``bl`` and ``bd`` by 7.4 fF, which are the
+gain-control nets: 1 pF from each of them to ``vdd`` in a scratch copy left
+the bandwidth unchanged at 4.98 GHz. The capacitor array couples its two top
+plates by 28 fF, in parallel with the 0.43 pF between the emitters.
+
+The side ``n`` of the stage-1 output carries 1.5 fF more than side ``p``. The
+stage-2 pair is one row, whose edge channels hold the far track of one side
+only, and the far track of the load pair's lower end is ``b2``. The pair
+balance of the layout is judged in the next step.
+
+The outer extent of each signal-path primitive at its driver size is listed
+below in µm and µm² (the n-well ring, from the GDS of ``make driver-cells``). The track plans
+add channel space, and the committed sizes move the stage-2 pair to one row
+and widen RE1.
+
+=============  ==========================  ==========================  ==========================
+Instance       Before                      Channels, sizes before      Committed
+=============  ==========================  ==========================  ==========================
+``xin``        135.96 × 91.68 µm (12465)   135.96 × 99.02 µm (13463)   135.96 × 99.02 µm (13463)
+``xre1``       100.36 × 13.43 µm (1348)    100.36 × 16.83 µm (1689)    160.36 × 16.21 µm (2599)
+``xquad``      84.36 × 14.20 µm (1198)     84.36 × 14.20 µm (1198)     84.36 × 14.20 µm (1198)
+``xrc1``       46.36 × 17.95 µm (832)      46.36 × 21.35 µm (990)      46.36 × 20.55 µm (953)
+``xstage2``    55.56 × 34.80 µm (1934)     55.56 × 43.06 µm (2392)     109.16 × 21.73 µm (2372)
+``xre2``       60.36 × 13.18 µm (796)      60.36 × 16.58 µm (1001)     60.36 × 16.58 µm (1001)
+``xce``        80.36 × 74.56 µm (5992)     80.36 × 74.56 µm (5992)     80.36 × 74.56 µm (5992)
+``xrc2``       50.36 × 17.49 µm (881)      50.36 × 20.89 µm (1052)     50.36 × 20.89 µm (1052)
+Sum            25444 µm²                   27776 µm²                   28629 µm²
+=============  ==========================  ==========================  ==========================
+
+4.3 Trials with extracted primitives
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make trials-extracted`` draws the signal-path primitives (``xin``,
+``xre1``, ``xquad``, ``xrc1``, ``xstage2``, ``xre2``, ``xce``, ``xrc2``) at each
+trial's sizes, extracts them, puts each extracted netlist in place of its
+subcircuit in a copy of the schematic, and adds 20 fF of top-level wiring to
+each internal node. Its table is the second section of ``doc/driver_trials.rst``
+(written to ``doc/driver_trials_extracted.rst``, which that page includes). Its
+targets are those of the schematic trials: 11.5 GHz and 13 dB at
+``slow_hot`` and at most 0.7 dB of peaking at every corner.
+
+With the primitives drawn as before (this mode run on the generators of commit
+a2e9693, before the track plans changed, trial ``drawn``), the driver reached
+6.53, 4.98 and 8.41 GHz at ``tt``, ``slow_hot`` and ``fast_cold``. The shared
+channels alone (``tracks``) bring ``slow_hot`` to 10.04 GHz, and two rows of
+stage-2 units in place of four (``stage2_rows``) to 10.13 GHz. The rest is the
+capacitance of the devices: stage 2 with 6 units in one row (``stage2_6``)
+reaches 11.26 GHz, and 80 input units in place of 96 (``input80``) would reach
+12.04 GHz but raise the offset budget at ``slow_hot`` to 0.855 mV (section 5).
+The stage-1 gain is therefore raised instead and partly spent on bandwidth:
+RE1 = 6 Ω and RC1 = 130 Ω (``stage1_gain``) give 11.94 GHz with 0.60 dB of
+peaking, and the committed RE1 = 4 Ω gives 11.73 GHz and 15.49 dB at
+``slow_hot`` with at most 0.57 dB of peaking (``fast_cold``), an offset budget
+of 0.742 mV and 11.01 mA of supply current.
+
+The 40-sample offset σ of the extracted trials reads lower than on the
+schematic (0.37 to 0.44 mV at ``tt`` against 0.51 to 0.56 mV). The extracted
+netlists list the devices in another order, so each sample puts its draws on
+other devices, and a 40-sample σ spreads by about 11 %. Over 200 samples at
+``tt`` (``signoff sim signoff/driver.toml offset --samples 200``) the
+committed trial's netlist gives 0.514 mV and its schematic 0.479 mV, against
+a budget of 0.510 mV.
+
+4.4 Node budget
+~~~~~~~~~~~~~~~
+
+The committed extracted trial sets the budget of each internal node: its
+figure with the primitives as drawn plus the 20 fF of top-level wiring. The
+layout's wiring-per-node check is held to it, and the wiring rows of
+``signoff/driver_cells.toml`` hold each primitive's share. The budget is
+listed below, as the larger of the two sides.
+
+=========  ================  ==========  ==========  =================================
+Node       Primitives        Top level   Budget      Primitives on the node
+=========  ================  ==========  ==========  =================================
+``c1``     163.3 fF          20 fF       184 fF      ``xin.c``, ``xquad.e``
+``o1``     24.2 fF           20 fF       45 fF       ``xquad.c``, ``xrc1`` end, ``xstage2.b``
+``out``    21.8 fF           20 fF       42 fF       ``xstage2.c``, ``xrc2`` end
+``e1``     474.3 fF          20 fF       495 fF      ``xin.e``, ``xre1`` end
+``e2``     121.0 fF          20 fF       141 fF      ``xstage2.e``, ``xre2`` end, ``xce``
+=========  ================  ==========  ==========  =================================
+
+It was set by the trial ``committed`` of ``make trials-extracted`` at the
+commit that adds this section, at 11.73 GHz at ``slow_hot``. A node over its
+budget takes bandwidth at ``slow_hot`` at about 0.085 GHz a femtofarad on
+``o1``, 0.016 GHz on ``c1`` and 0.010 GHz on ``out``, while 20 fF on ``e1`` or
+``e2`` moves it by less than 0.1 GHz (the 20 fF of top-level wiring removed
+from one node pair at a time, in scratch runs of the ``ac`` bench on the
+committed trial's netlist).
 
 5. Offset
 ---------
@@ -256,19 +418,24 @@ the 40-sample Monte Carlo of the whole schematic.
 =============  =========  =================  ===========
 Corner         Budget σ   Monte Carlo σ      Target σ
 =============  =========  =================  ===========
-``tt``         0.542 mV   0.513 mV           0.70 mV
-``slow_hot``   0.762 mV   0.712 mV           0.75 mV
+``tt``         0.510 mV   0.557 mV           0.70 mV
+``slow_hot``   0.742 mV   0.789 mV           0.75 mV
 =============  =========  =================  ===========
 
-The Monte Carlo figures come from ``signoff sim signoff/driver.toml offset
---schematic --samples 40`` with seeds 1 to 40. Over 300 samples (``make mc``,
-``doc/monte_carlo.rst``) the sigma is 0.542 mV at ``tt`` and 0.750 mV at
-``slow_hot``, with means of 0.02 and 0.03 mV. The budget's largest terms at
-``slow_hot`` are the input pair (0.55 mV) and stage 2 over the stage-1 gain
-(0.48 mV). The budget sits 0.012 mV above the ``slow_hot`` target. Twelve
-stage-2 units would bring it to 0.707 mV but cost 2.1 GHz at ``slow_hot``
-(trial ``quad4``), so eight are kept and the row's margin comes from the
-statistic: the 40-sample mean ± 3σ is held to ±3 mV.
+The Monte Carlo figures come from ``signoff run signoff/driver.toml`` on the
+schematic with seeds 1 to 40. Over 300 samples (``make mc``,
+``doc/monte_carlo.rst``) the sigma is 0.498 mV at ``tt`` and 0.708 mV at
+``slow_hot``, with means of 0.03 and 0.04 mV. The budget's largest terms at ``slow_hot`` are the input pair
+(0.55 mV) and stage 2 over the stage-1 gain of 5.78 (0.47 mV).
+
+The sizes were set against this budget and the bandwidth together
+(section 4). Stage 2 went from 8 to 6 units for its capacitance on the
+stage-1 output, which alone would raise the ``slow_hot`` budget to 0.81 mV.
+RE1 went from 12 to 4 Ω, which raises the stage-1 gain from 4.91 to 5.78 at
+``slow_hot`` and so shrinks the stage-2 term, and RC1 from 150 to 130 Ω, which
+gives back part of that gain for the bandwidth of the stage-1 output. With 80
+input units in place of 96 the budget would reach 0.855 mV, which fails the
+40-sample row about one draw in five.
 
 6. Input capacitance
 --------------------
@@ -302,22 +469,22 @@ and the wired figures from ``make trials``.
      - State
    * - ``gain_max``
      - ≥ 12 dB
-     - 15.80 dB
-     - 14.25 dB
-     - 16.90 dB
+     - 17.46 dB
+     - 15.49 dB
+     - 18.97 dB
      - met
    * - ``bandwidth``
      - ≥ 10 GHz
-     - 28.1 GHz
-     - 19.6 GHz
-     - 39.8 GHz
-     - met; 16.9, 12.3 and 22.6 GHz with 40 fF of wiring
+     - 31.2 GHz
+     - 21.6 GHz
+     - 43.9 GHz
+     - met; 19.5, 14.1 and 26.3 GHz with 40 fF of wiring
    * - ``peaking``
      - ≤ 1 dB
-     - 1.49 dB
-     - 0.84 dB
-     - 2.12 dB
-     - missed without wiring; 0.00, 0.00 and 0.21 dB with 40 fF
+     - 1.79 dB
+     - 1.02 dB
+     - 2.53 dB
+     - missed without wiring; 0.34, 0.11 and 0.57 dB with 40 fF
    * - ``gain_range``
      - ≥ 20 dB
      - 84.1 dB
@@ -326,15 +493,15 @@ and the wired figures from ``make trials``.
      - met
    * - ``gain_monotonic``
      - ≤ 0.1 dB
+     - 4 × 10⁻⁷ dB
      - 0 dB
-     - 0 dB
-     - 5 × 10⁻⁵ dB
+     - 9 × 10⁻⁵ dB
      - met
    * - ``gain_supply``
      - ≤ 1 dB
-     - 0.03 dB
-     - 0.04 dB
-     - 0.12 dB
+     - 0.09 dB
+     - 0.08 dB
+     - 0.19 dB
      - met
    * - ``control_current``
      - ≤ 30 µA
@@ -356,9 +523,9 @@ and the wired figures from ``make trials``.
      - met
    * - ``vce_transient``
      - ≤ 1.5 V
-     - 1.299 V
-     - 1.289 V
-     - 1.296 V
+     - 1.308 V
+     - 1.297 V
+     - 1.304 V
      - met
    * - ``offset_nominal``
      - ±3 mV
@@ -369,11 +536,13 @@ and the wired figures from ``make trials``.
 
 The peaking without wiring comes from the emitter zero, which is sized for
 the loaded node. At the corner crossings (``doc/corner_crossings.rst``) the
-unwired schematic peaks 1.78 dB at ``slow_cold`` and 2.52 dB at
-``passive_slow``, and the copy with 40 fF of wiring 0.25 and 0.53 dB; every
-other row holds at every crossing. The extracted layout will carry its own wiring, and the row
-is held on it then; until then the schematic miss is listed in
-``signoff/pending``. The rows with samples are listed in section 8.
+unwired schematic peaks 2.09 dB at ``slow_cold``, 1.10 dB at ``fast_hot_low``
+and 2.95 dB at ``passive_slow``, and the copy with 40 fF of wiring 0.57, 0.05
+and 0.98 dB; every other row holds at every crossing. The 0.98 dB at
+``passive_slow`` leaves 0.02 dB to the row. The extracted layout will carry
+its own wiring, and the row is held on it then; until then the schematic miss
+is listed in ``signoff/pending``. The rows with samples are listed in
+section 8.
 
 8. Rows with samples
 --------------------
@@ -383,11 +552,11 @@ The rows drawn over 40 mismatch samples (seeds 1 to 40) are listed below.
 =======================  ===============  =========================================
 Row                      Limit            Result on the schematic
 =======================  ===============  =========================================
-``offset``               ±3 mV,           −1.41 to +1.66 mV at ``tt``
-                         mean ± 3σ        (σ 0.513 mV)
-``offset_hot``           ±3 mV,           −1.96 to +2.32 mV at ``slow_hot``
-                         mean ± 3σ        (σ 0.712 mV)
-``gain_range_mismatch``  ≥ 20 dB in       79.7 to 89.1 dB at ``tt``
+``offset``               ±3 mV,           −1.57 to +1.77 mV at ``tt``
+                         mean ± 3σ        (σ 0.557 mV)
+``offset_hot``           ±3 mV,           −2.21 to +2.52 mV at ``slow_hot``
+                         mean ± 3σ        (σ 0.789 mV)
+``gain_range_mismatch``  ≥ 20 dB in       79.1 to 90.3 dB at ``tt``
                          every sample
 =======================  ===============  =========================================
 
@@ -401,46 +570,50 @@ the schematic (``signoff run signoff/driver.toml``, 40 samples for
 =======================  ===============  ======================================
 Row                      Limit            Result on the schematic
 =======================  ===============  ======================================
-``output_p1db``          ≥ 400 mVpp       403 mVpp at ``tt``, 406 at
-                                          ``slow_hot``, 312 at ``fast_cold``;
-                                          missed at ``fast_cold``
-``input_noise``          ≤ 2 nV/√Hz       0.95, 1.23 and 0.76 nV/√Hz
-``psrr``                 ≥ 40 dB          248 to 267 dB, which means nothing
+``output_p1db``          ≥ 400 mVpp       324 mVpp at ``tt``, 423 at
+                                          ``slow_hot``, 272 at ``fast_cold``;
+                                          missed at ``tt`` and ``fast_cold``
+``input_noise``          ≤ 2 nV/√Hz       0.74, 0.99 and 0.58 nV/√Hz
+``psrr``                 ≥ 40 dB          254 to 270 dB, which means nothing
                                           without mismatch
-``psrr_mismatch``        ≥ 40 dB in       70.1 to 94.0 dB at ``tt``
+``psrr_mismatch``        ≥ 40 dB in       69.1 to 107.6 dB at ``tt``
                          every sample
-``bandwidth_source``     ≥ 10 GHz         7.31, 5.54 and 9.61 GHz; 4.54 GHz at
-                                          ``slow_hot`` with 40 fF of wiring;
-                                          missed
-``input_capacitance``    ≤ 300 fF         485, 575 and 407 fF; missed
-``gain_supply_bottom``   ≤ 1 dB           1.76, 1.60 and 2.19 dB over 2.97 to
+``bandwidth_source``     ≥ 10 GHz         5.43, 4.43 and 6.63 GHz; 3.99 GHz
+                                          at ``slow_hot`` with 40 fF of
+                                          wiring; missed
+``input_capacitance``    ≤ 300 fF         627, 722 and 537 fF; missed
+``gain_supply_bottom``   ≤ 1 dB           1.70, 1.56 and 2.11 dB over 2.97 to
                                           3.63 V at ``vctrl`` = 0; missed
                                           (section 3)
 =======================  ===============  ======================================
 
 The compression bench steps the input from 5 to 200 mV on each input and takes
 the fundamental of the differential output at 1 GHz. Its smallest step gives
-15.79 dB at ``tt``, which matches the ``ac`` bench's 15.80 dB at 100 MHz.
+17.41 dB at ``tt``, against the ``ac`` bench's 17.46 dB at 100 MHz.
 Fully switched, stage 2 puts I2 (RC2 ∥ 50 Ω) = 6.36 mA × 35.3 Ω = 0.224 V
 across the outputs, whose square wave has a fundamental of 4/π times that,
 572 mVpp (6.36 mA is the stage-2 tail of the budget at ``tt``). The largest
-step gives 593 mVpp, 4 % above. The 1 dB point is therefore bounded by the
-floating load and RC2, as the plan foresaw, and the row is missed at
-``fast_cold``, where the stage gains most and compresses earliest.
+step gives 589 mVpp, 3 % above. The 1 dB point is bounded by the floating
+load and RC2, and below that by stage 1, whose 4 Ω of degeneration lets it
+compress first. With 6 stage-2 units and RC1 = 150 Ω the schematic gives
+422, 351 and 324 mVpp at ``tt`` for RE1 = 12, 8 and 4 Ω (``signoff sim
+signoff/driver.toml compression`` on scratch copies of the schematic), so the
+row, met at ``tt`` before, now misses there as well as at ``fast_cold``. The
+degeneration was lowered for the offset at ``slow_hot`` (section 5).
 
 The noise bench refers the differential output noise at 1 GHz to the input.
 By hand, with the model card's base and emitter resistance of an ``Nx`` = 1
 unit (rbx 25.8 Ω, rbi 82.1 Ω, re 28.5 Ω, each over 96 units), one input side
-gives 4kT (1.12 + 0.30 + 12) Ω of thermal noise and 2kT/gm = 2kT × 12.9 Ω of
-collector shot noise, 3.29 × 10⁻¹⁹ V²/Hz, and its load RC1 adds 4kT/RC1 over
-the squared transconductance of the side, 1/(25.2 Ω), 0.70 × 10⁻¹⁹ V²/Hz. Two
-sides give 0.89 nV/√Hz against the bench's 0.95 nV/√Hz at ``tt``; stage 2 and
+gives 4kT (1.12 + 0.30 + 4) Ω of thermal noise and 2kT/gm = 2kT × 12.9 Ω of
+collector shot noise, 1.97 × 10⁻¹⁹ V²/Hz, and its load RC1 adds 4kT/RC1 over
+the squared transconductance of the side, 1/(17.2 Ω), 0.38 × 10⁻¹⁹ V²/Hz. Two
+sides give 0.68 nV/√Hz against the bench's 0.74 nV/√Hz at ``tt``; stage 2 and
 the steering devices make up most of the rest.
 
 The ``psrr`` bench drives ``vdd`` with 1 V of AC at 100 MHz and divides the
 differential gain by the differential output from ``vdd``. The symmetric
 schematic gives no differential output from ``vdd`` beyond numerical noise,
-so the locked row reads 248 to 267 dB, and the project's row holds the same
+so the locked row reads 254 to 270 dB, and the project's row holds the same
 figure in each of 40 mismatch samples. The outputs follow ``vdd`` in common
 mode at −0.79 dB (``supply_common_db``), because RC2 hangs from ``vdd``.
 
@@ -466,8 +639,8 @@ Bench               Does
                     and the spread of the gain over 2.97, 3.3 and 3.63 V at
                     the middle and at ``vctrl`` = 0
 ``offset``          DC sweep of the input difference over ±60 mV in 1 mV steps
-                    at ``vctrl`` = 1.2 V; the null of the output is
-                    interpolated
+                    at ``vctrl`` = 1.2 V, in two halves from zero; the null of
+                    the output is interpolated
 ``dc``              supply current plus ``iref`` at ``vctrl`` = 0 and 1.2 V,
                     and the larger current into ``vctrl``
 ``compression``     fundamental of the output at 1 GHz over nine input
@@ -492,7 +665,9 @@ their levels. That cuts the Newton iterations of one operating point at ``tt``
 from about 660 to about 15, and with the interface of section 3 it is needed:
 with the reference pin and tail nodes alone, sample 78 of the 300-sample
 offset run (``make mc``) lost its operating point at −60 mV of input
-difference, and with the output nodes added it converges. With them,
+difference, and with the output nodes added it converges. With the sizes of
+section 4 sample 176 at ``slow_hot`` lost it there again, so the offset sweep
+now starts both of its halves at zero, where the start values hold. With them,
 ``gain_control`` over its 3 corners and 40 samples ran in 22 s on 8 cores,
 against 59 s for ``tt`` and its samples with the old start values. A 25-point
 sweep in place of the three points took 56 s for ``tt`` and its 40 samples.

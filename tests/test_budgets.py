@@ -395,5 +395,5 @@ def test_driver_plan_takes_the_committed_sizes():
     plan = budgets.driver_plan()
     assert (plan.units1, plan.units2, plan.quad_nx) == (SIZES.input_pair.units, SIZES.stage2_pair.units, SIZES.quad_nx)
     assert (plan.ratio1, plan.ratio2, plan.rc2) == (SIZES.tail1, SIZES.tail2, SIZES.load2.resistance)
-    # four 8 um segments of 1.21 um per leg of the 12 ohm degeneration
-    assert plan.degeneration1_area == pytest.approx(4 * 8.0 * 1.21)
+    # four 14 um segments of 0.59 um per leg of the 4 ohm degeneration
+    assert plan.degeneration1_area == pytest.approx(4 * 14.0 * 0.59)

@@ -28,6 +28,18 @@ def test_rows_alternate_abba_and_baab():
     assert pair_rows(2, 1) == ["ABBA"]
 
 
+def test_repeated_rows_where_the_length_allows():
+    assert pair_rows(8, 4, repeat=True) == ["ABBA", "ABBA", "BAAB", "BAAB"]
+    assert pair_rows(12, 4, repeat=True) == ["ABBAAB", "BAABBA", "BAABBA", "ABBAAB"]
+
+
+@pytest.mark.parametrize("units", [2, 4, 6, 8, 12, 16, 24, 48])
+def test_every_repeated_pattern_is_common_centroid(units):
+    for rows in allowed_rows(units):
+        pattern = pair_rows(units, rows, repeat=True)
+        assert centroid(pattern, "A") == centroid(pattern, "B")
+
+
 @pytest.mark.parametrize("units, rows", [(2, 2), (8, 3), (6, 2), (3, 1), (4, 16)])
 def test_refused(units, rows):
     with pytest.raises(ParameterError):

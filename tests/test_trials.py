@@ -52,3 +52,62 @@ def test_every_trial_writes_a_schematic():
     for name, (_, changes) in trials.TRIALS.items():
         text = trials.schematic.text(trials.sized(changes))
         assert ".subckt vga_driver" in text, name
+
+
+# ------------------------------------------------------------------
+# Extracted primitives in the trial copy
+# ------------------------------------------------------------------
+
+from aloft_cells.driver import cells, trial  # noqa: E402
+
+EXTRACTED_RC1 = """* rppd_load_pair_rc1, extracted by Magic
+.subckt rppd_load_pair_rc1 a1 a2 b1 b2 vss vdd
+X0 a1 a2 vss rppd l=5.73u w=2.6u b=0
+X1 b1 b2 vss rppd l=5.73u w=2.6u b=0
+Cw0 a2 b2 1e-15
+.ends
+"""
+
+
+def test_extracted_subcircuit_takes_the_place_of_the_schematic_one():
+    text = trial.spliced(trials.schematic.text(), {"rppd_load_pair_rc1": EXTRACTED_RC1})
+    block = text[text.index(".subckt rppd_load_pair_rc1"):]
+    block = block[:block.index(".ends")]
+    assert "Cw0 a2 b2 1e-15" in block and "RA " not in block
+    assert text.count(".subckt rppd_load_pair_rc1") == 1
+    assert "xrc1    vdd  o1p  vdd  o1n  vss  vdd  rppd_load_pair_rc1" in text
+
+
+def test_extracted_ports_in_another_order_fail():
+    swapped = EXTRACTED_RC1.replace("a1 a2 b1 b2 vss vdd", "a1 b1 a2 b2 vss vdd")
+    with pytest.raises(trial.TrialError, match="ports"):
+        trial.spliced(trials.schematic.text(), {"rppd_load_pair_rc1": swapped})
+
+
+@pytest.mark.parametrize("name, extracted", [("rppd_load_pair_rc1", EXTRACTED_RC1.replace(".subckt rppd_load_pair_rc1", ".subckt other")),
+                                             ("nokit_cell", EXTRACTED_RC1)])
+def test_extracted_cell_missing_on_either_side_fails(name, extracted):
+    with pytest.raises(trial.TrialError, match="no .subckt"):
+        trial.spliced(trials.schematic.text(), {name: extracted})
+
+
+def test_every_driver_cell_is_a_subcircuit_of_the_schematic():
+    text = trials.schematic.text()
+    for instance, (name, generator, _) in cells.cells().items():
+        assert f".subckt {name} " in text, instance
+    assert set(cells.SIGNAL_PATH) <= set(cells.cells())
+
+
+def test_every_extracted_trial_writes_a_schematic():
+    for name, (_, changes) in trials.EXTRACTED_TRIALS.items():
+        text = trials.schematic.text(trials.sized(changes))
+        assert ".subckt vga_driver" in text, name
+
+
+def test_extracted_table_names_its_wiring_and_is_a_section_of_the_other():
+    figures = trials.summary(COMPLETE)
+    text = trials.table({"committed": ("the committed sizes", figures)}, extracted=True)
+    assert "20 fF of top-level wiring" in text and "--extracted" in text
+    assert "\n" + "-" * 53 + "\n" in text and "=" * 53 not in text
+    plain = trials.table({"committed": ("the committed sizes", figures)})
+    assert plain.rstrip().endswith(".. include:: driver_trials_extracted.rst")

@@ -12,6 +12,7 @@ class Pair:
     units: int
     nx: int
     rows: int
+    outer: str = "b"        # channel kind at the array's top and bottom edges
 
 
 @dataclasses.dataclass(frozen=True)
@@ -33,13 +34,13 @@ class Sizes:
     # stage 1
     tail1: int = 40                                     # ratio to the reference
     input_pair: Pair = Pair(96, 1, 12)
-    degeneration1: Resistors = Resistors(12.0, 8.0, 4)
+    degeneration1: Resistors = Resistors(4.0, 14.0, 4)
     quad_nx: int = 4
-    load1: Resistors = Resistors(150.0, 2.6, 4)
+    load1: Resistors = Resistors(130.0, 2.6, 4)
 
     # stage 2
     tail2: int = 60
-    stage2_pair: Pair = Pair(8, 1, 4)
+    stage2_pair: Pair = Pair(6, 1, 1)
     degeneration2: Resistors = Resistors(20.0, 4.0, 4)
     emitter_capacitors: Capacitors = Capacitors(8.2, 4, 4)
     load2: Resistors = Resistors(120.0, 3.0, 4)

@@ -36,6 +36,34 @@ def loaded(text, farads, nodes=NODES):
     return "\n".join(lines[:end] + ["* trial wiring load"] + added + lines[end:]) + "\n"
 
 
+def block(lines, name):
+    """(start, end) line indices of '.subckt name' and its '.ends'."""
+    try:
+        start = next(k for k, line in enumerate(lines) if line.split()[:2] == [".subckt", name])
+        end = next(k for k in range(start, len(lines)) if lines[k].split()[:1] == [".ends"])
+    except StopIteration:
+        raise TrialError(f"no .subckt {name} ... .ends") from None
+    return start, end
+
+
+def spliced(text, netlists):
+    """The schematic text with each named subcircuit replaced by its extracted netlist.
+
+    The extracted subcircuit must keep the schematic's name and port order,
+    because the top cell connects it by position.
+    """
+    lines = text.splitlines()
+    for name, extracted in netlists.items():
+        start, end = block(lines, name)
+        found = extracted.splitlines()
+        new_start, new_end = block(found, name)
+        if found[new_start].split() != lines[start].split():
+            raise TrialError(f"extracted {name} has ports '{' '.join(found[new_start].split()[2:])}', "
+                             f"the schematic '{' '.join(lines[start].split()[2:])}'")
+        lines[start:end + 1] = [f"* {name}: extracted netlist"] + found[new_start:new_end + 1]
+    return "\n".join(lines) + "\n"
+
+
 def write(farads, folder, source=OUTPUT):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

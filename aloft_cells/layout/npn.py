@@ -46,25 +46,25 @@ class Unit:
         """Put the unit with its bounding-box centre on the slot's origin."""
         slot.place(self.cell, db.Trans(-self.centre.x, -self.centre.y))
 
-    def wire(self, slot, collector_track, base_track):
-        """Collector up and base down, each through a Metal2 stub to its Metal3 track (y ranges)."""
-        self.wire_collector(slot, collector_track)
-        self.wire_base(slot, base_track)
+    def wire(self, slot, collector_track, base_track, collector_x=0, base_x=0):
+        """Collector up and base down, each through a Metal2 stub to its Metal3 track (y ranges), the stubs at x."""
+        self.wire_collector(slot, collector_track, x=collector_x)
+        self.wire_base(slot, base_track, x=base_x)
 
-    def wire_collector(self, slot, track, via=True):
+    def wire_collector(self, slot, track, via=True, x=0):
         c = self.collector
         low, high = track
-        slot.via(1, 2, -STUB, c.bottom, STUB, c.top)
-        slot.box(kit.METAL2, -STUB, c.bottom, STUB, high)
+        slot.via(1, 2, x - STUB, c.bottom, x + STUB, c.top)
+        slot.box(kit.METAL2, x - STUB, c.bottom, x + STUB, high)
         if via:
-            slot.via(2, 3, -STUB, low, STUB, high)
+            slot.via(2, 3, x - STUB, low, x + STUB, high)
 
-    def wire_base(self, slot, track):
+    def wire_base(self, slot, track, x=0):
         b = self.base
         low, high = track
-        slot.via(1, 2, -STUB, b.bottom, STUB, b.top)
-        slot.box(kit.METAL2, -STUB, low, STUB, b.top)
-        slot.via(2, 3, -STUB, low, STUB, high)
+        slot.via(1, 2, x - STUB, b.bottom, x + STUB, b.top)
+        slot.box(kit.METAL2, x - STUB, low, x + STUB, b.top)
+        slot.via(2, 3, x - STUB, low, x + STUB, high)
 
     def short(self, slot, side, strap_to=None):
         """Collector, base and emitter on a Metal1 bar at one side, strapped out to x = strap_to if given."""

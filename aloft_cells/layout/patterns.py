@@ -15,13 +15,16 @@ def abba(length, first="A"):
     return "".join((first, other, other, first)[k % 4] for k in range(length))
 
 
-def pair_rows(units, rows):
+def pair_rows(units, rows, repeat=False):
     """Rows of A and B, top row first, for a pair with 'units' per side.
 
-    The top half alternates A B B A and B A A B.  The bottom half is the
-    top half turned by 180 degrees with A and B exchanged, so the B group
-    is the A group turned about the array centre.  One row is a plain
-    A B B A row.
+    The top half alternates A B B A and B A A B.  With 'repeat', and a row
+    length that is a multiple of four, every row of the top half reads
+    A B B A instead, which balances on its own, so two rows that face each
+    other across a shared channel put one group in every column.  The
+    bottom half is the top half turned by 180 degrees with A and B
+    exchanged, so the B group is the A group turned about the array
+    centre.  One row is a plain A B B A row.
     """
     units = count("units", units)
     rows = count("rows", rows)
@@ -34,7 +37,7 @@ def pair_rows(units, rows):
     if length % 4 and half % 2:
         raise ParameterError("rows", f"{rows} rows of {length} units are not common-centroid; "
                              "the row length must be a multiple of 4, or the rows per half even")
-    top = [abba(length, "A" if r % 2 == 0 else "B") for r in range(half)]
+    top = [abba(length, "A" if r % 2 == 0 or (repeat and length % 4 == 0) else "B") for r in range(half)]
     if rows == 1:
         return top
     bottom = ["".join(SWAP[unit] for unit in reversed(row)) for row in reversed(top)]

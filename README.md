@@ -8,7 +8,7 @@ The library holds the cells below. Their geometry, ports and signed-off figures 
 
 | Cell | Contents | State |
 |---|---|---|
-| `hbt_pair_abba` | `npn13G2` pair in A B B A / B A A B rows, end dummies, double guard ring | built, signed off |
+| `hbt_pair_abba` | `npn13G2` pair in A B B A rows that face each other in pairs and share their collector or base channels, end dummies, double guard ring | built, signed off |
 | `guard_ring` | p+ substrate ring inside an n-well ring tied to `vdd` | built; LVS by the kit's deck only (see `signoff/pending`) |
 | `hbt_bias_mirror` | 1:5 resistor-ratioed `npn13G2` mirror, reference at the centre | built, signed off |
 | `hvnmos_tail_mirror`, `hvnmos_tail_mirror_60` | 1:30 and 1:60 `sg13_hv_nmos` mirrors, `l` = 1 µm | built, signed off |
@@ -54,12 +54,12 @@ The Makefile targets are listed below.
 
 | Target | Does |
 |---|---|
-| `make layout` | writes every library cell to `build/gds/` |
-| `make netlists` | extracts every cell with `signoff extract` into `build/extracted/` |
+| `make layout` | writes every library cell to `build/gds/`, and the primitives at the driver's sizes to `build/gds/driver/` (`make driver-cells`) |
+| `make netlists` | extracts every cell of `signoff/primitives.toml` and `signoff/driver_cells.toml` with `signoff extract` into `build/extracted/` |
 | `make test` | runs pytest |
 | `make check-rings` | the guard-ring and end-dummy rule on every cell with a matched group |
 | `make lvs-kit` | the kit's KLayout LVS deck on every cell |
-| `make signoff` | `signoff run` on `signoff/primitives.toml` and `signoff/driver.toml` |
+| `make signoff` | `signoff run` on `signoff/primitives.toml`, `signoff/driver_cells.toml` and `signoff/driver.toml` |
 | `make characterise` | unit data of the kit devices into `aloft_cells/analysis/unit_data.json` (about 3 min, outside CI) |
 | `make ft-study` | fT of `npn13G2` by hand against the simulated \|h21\| (extrapolated and crossing), for `doc/ft_study.rst` (under a minute, outside CI) |
 | `python -m aloft_cells.rules.translation build/gds/hbt_steering_quad.gds` | side n of the steering quad against side p moved, on every layer and net |
@@ -67,6 +67,9 @@ The Makefile targets are listed below.
 | `python3 tests/faults/refresh.py` | rewrites the planted-fault patches against the current sources, applying each with `patch --no-backup-if-mismatch` so that no `.orig` copy is left |
 | `make schematics` | writes `schematics/vga_driver.spice` from `aloft_cells/driver/sizes.py` (pytest fails if the committed file differs) |
 | `make trials` | sizing trials of `vga_driver` on a copy of the schematic with 40 fF of wiring per node, into `doc/driver_trials.rst` (about 30 min, outside CI) |
+| `make trials-extracted` | the same trials with the signal-path primitives drawn at each trial's sizes, extracted and put in place of their subcircuits, and 20 fF of top-level wiring per node, into `doc/driver_trials_extracted.rst` (about 30 min, outside CI) |
+| `make coupling` | capacitance to ground, to the partner and to other nets of every signal port of the driver's primitives, and the sum on each internal node of the driver |
+| `python -m aloft_cells.analysis.sidewall` | coupling of `a2` to `b2` in the load pair by hand from the drawn metal and Magic's rules of the kit, against the extracted netlist (run by pytest) |
 | `make mc` | every row with samples at 300 seeds, with its 40-seed figure beside it, into `doc/monte_carlo.rst` and two offset histograms (about 20 min, outside CI) |
 | `python -m aloft_cells.analysis.crossings` | the shortest benches of the driver and the primitives at the four corner crossings, into `doc/corner_crossings.rst` (a few minutes, outside CI) |
 | `python -m aloft_cells.driver.law_plot` | gain against `vctrl` of the committed schematic and of the first interface, at three corners and at three supplies, into `doc/gain_law.png` and `doc/gain_law.csv` (about 5 min, outside CI) |
