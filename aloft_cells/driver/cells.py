@@ -66,11 +66,7 @@ def build(folder=FOLDER, s: Sizes = SIZES, klayout="klayout"):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND.removeprefix("python -m "))
     parser.add_argument("--folder", type=Path, default=FOLDER)
-    parser.add_argument("--list", action="store_true", help="print the cell names and stop")
     args = parser.parse_args(argv)
-    if args.list:
-        print(*(name for name, _, _ in cells().values()))
-        return 0
     return build(args.folder)
 
 

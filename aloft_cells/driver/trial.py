@@ -19,23 +19,6 @@ class TrialError(ValueError):
     pass
 
 
-def loaded(text, farads, nodes=NODES):
-    """The schematic text with one capacitor per node added inside vga_driver."""
-    if not farads > 0:
-        raise TrialError(f"wiring capacitance {farads!r} is not positive")
-    lines = text.splitlines()
-    try:
-        start = next(k for k, line in enumerate(lines) if line.split()[:2] == [".subckt", "vga_driver"])
-        end = next(k for k in range(start, len(lines)) if lines[k].split()[:1] == [".ends"])
-    except StopIteration:
-        raise TrialError("no .subckt vga_driver ... .ends in the schematic") from None
-    body = " ".join(lines[start + 1:end]).split()
-    if missing := [node for node in nodes if node not in body]:
-        raise TrialError(f"vga_driver has no node {', '.join(missing)}")
-    added = [f"Cwire_{node} {node} vss {farads:g}" for node in nodes]
-    return "\n".join(lines[:end] + ["* trial wiring load"] + added + lines[end:]) + "\n"
-
-
 def block(lines, name):
     """(start, end) line indices of '.subckt name' and its '.ends'."""
     try:
@@ -44,6 +27,19 @@ def block(lines, name):
     except StopIteration:
         raise TrialError(f"no .subckt {name} ... .ends") from None
     return start, end
+
+
+def loaded(text, farads, nodes=NODES):
+    """The schematic text with one capacitor per node added inside vga_driver."""
+    if not farads > 0:
+        raise TrialError(f"wiring capacitance {farads!r} is not positive")
+    lines = text.splitlines()
+    start, end = block(lines, "vga_driver")
+    body = " ".join(lines[start + 1:end]).split()
+    if missing := [node for node in nodes if node not in body]:
+        raise TrialError(f"vga_driver has no node {', '.join(missing)}")
+    added = [f"Cwire_{node} {node} vss {farads:g}" for node in nodes]
+    return "\n".join(lines[:end] + ["* trial wiring load"] + added + lines[end:]) + "\n"
 
 
 def spliced(text, netlists):
