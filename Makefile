@@ -14,14 +14,14 @@ SOURCES  = $(shell find aloft_cells -name '*.py')
 CELLS    = $(shell $(PYTHON) -c 'from aloft_cells.library import CELLS; print(*CELLS)')
 MATCHED  = $(shell $(PYTHON) -c 'from aloft_cells.library import MATCHED; print(*MATCHED)')
 
-.PHONY: layout driver-cells netlists schematics test check-rings lvs-kit signoff characterise ft-study budgets trials \
+.PHONY: layout driver-cells driver-layout netlists schematics test check-rings lvs-kit signoff characterise ft-study budgets trials \
         trials-extracted coupling mc clean
 
 # ------------------------------------------------------------------
 # Layout and netlists
 # ------------------------------------------------------------------
 
-layout: $(GDS)/.built driver-cells
+layout: $(GDS)/.built driver-cells driver-layout
 
 $(GDS)/.built: $(SOURCES)
 	@mkdir -p $(GDS)
@@ -36,9 +36,17 @@ $(GDS)/driver/.built: $(SOURCES)
 	$(PYTHON) -m aloft_cells.driver.cells --folder $(GDS)/driver
 	@touch $@
 
+# the driver's top cell, with its primitives generated in the same layout
+driver-layout: $(GDS)/vga_driver.gds
+
+$(GDS)/vga_driver.gds: $(SOURCES)
+	@mkdir -p $(GDS)
+	$(KLAYOUT) -zz -r aloft_cells/build.py -rd driver=$@
+
 netlists: layout
 	$(SIGNOFF) extract signoff/primitives.toml
 	$(SIGNOFF) extract signoff/driver_cells.toml
+	$(SIGNOFF) extract signoff/driver.toml
 
 schematics:
 	$(PYTHON) -m aloft_cells.driver.schematic
@@ -51,10 +59,10 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 check-rings: layout
-	$(PYTHON) -m aloft_cells.rules.ring_and_dummy $(MATCHED:%=$(GDS)/%.gds)
+	$(PYTHON) -m aloft_cells.rules.ring_and_dummy $(MATCHED:%=$(GDS)/%.gds) $(GDS)/vga_driver.gds
 
 lvs-kit: layout
-	$(PYTHON) -m aloft_cells.lvs_kit $(CELLS)
+	$(PYTHON) -m aloft_cells.lvs_kit $(CELLS) vga_driver
 
 signoff: layout
 	$(SIGNOFF) run signoff/primitives.toml

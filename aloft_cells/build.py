@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 # klayout -zz -r aloft_cells/build.py -rd library=FOLDER
 # klayout -zz -r aloft_cells/build.py -rd jobs=JSON
+# klayout -zz -r aloft_cells/build.py -rd driver=GDS
 # JSON holds a list of {"cell", "out", "params", "name"}.
 
 import json
@@ -41,6 +42,15 @@ def main(text):
     return 1 if failed else 0
 
 
+if "driver" in globals():
+    from aloft_cells.driver import layout as driver_layout  # noqa: E402
+    try:
+        driver_layout.build(globals()["driver"])
+        print(f"wrote {globals()['driver']}")
+    except (ParameterError, KitError, KeyError, ValueError) as error:
+        print(f"error: vga_driver: {error}", file=sys.stderr)
+        sys.exit(1)
+    sys.exit(0)
 if "library" in globals():
     sys.exit(main(json.dumps(library_jobs(globals()["library"]))))
 sys.exit(main(globals().get("jobs", "")))

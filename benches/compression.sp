@@ -2,7 +2,7 @@ compression  vga_driver output 1 dB compression at 1 GHz
 * ------------------------------------------------------------------
 * compression.sp   fundamental output over rising input at 1 GHz
 * ------------------------------------------------------------------
-* Each amplitude is one transient of four periods; the fundamental of
+* Each amplitude is one transient of three periods; the fundamental of
 * the last two periods is taken by integration against sine and cosine.
 * The amplitude is per input, so the differential input is twice it.
 
@@ -43,12 +43,12 @@ while step < steps
   let level = amps[step]
   alterparam amp = $&level
   reset
-  tran 5p 4n 0 5p
+  tran 10p 3n 0 10p
   let diff = v(outp) - v(outn)
   let sine = diff * sin(2 * pi * 1e9 * time)
   let cosine = diff * cos(2 * pi * 1e9 * time)
-  meas tran sine_area integ sine from=2n to=4n
-  meas tran cosine_area integ cosine from=2n to=4n
+  meas tran sine_area integ sine from=1n to=3n
+  meas tran cosine_area integ cosine from=1n to=3n
   let peak = sqrt(sine_area ^ 2 + cosine_area ^ 2) / 1n
   let outputs[step] = 2 * peak
   let gains[step] = db(peak / (2 * amps[step]))

@@ -18,7 +18,7 @@ PORTS = ("inp", "inn", "outp", "outn", "vctrl", "iref", "vdd", "0")
 LEVELS = [round(0.1 * step, 1) for step in range(13)]     # vctrl, V
 COMMON_MODES = (-1.3, -1.2, -1.1)                        # input common mode from vdd, V
 DRIVE = 0.2                                              # V peak on each input, opposite phase
-TRANSIENT = ("10p", "12n")                               # step and stop: 1200 points
+TRANSIENT = ("20p", "8n")                                # step and stop: 400 points
 TIMEOUT = 1800
 NODESET = ("v(xdut.t1)={vdd-1.97} v(xdut.e1p)={vdd-1.95} v(xdut.e1n)={vdd-1.95} v(xdut.c1p)={vdd-1.2} "
            "v(xdut.c1n)={vdd-1.2} v(xdut.mid)={vdd-1.2} v(xdut.ti)=0.9")
@@ -141,7 +141,7 @@ def deck(header, netlist, grouped, vdd):
              f".include {header}", f".include {netlist}",
              "vdd   vdd   0     dc {vdd}",
              "iref  0     iref  dc {iref}",
-             "vc    vctrl 0     dc 1.2 pwl(0 1.2 3n 1.2 3.1n 0 7n 0 7.1n 1.2 12n 1.2)",
+             "vc    vctrl 0     dc 1.2 pwl(0 1.2 2n 1.2 2.1n 0 5n 0 5.1n 1.2 8n 1.2)",
              f"vcm   cm    0     dc {vdd - 1.2:.4f}",
              f"vip   inp   cm    dc 0 sin(0 {DRIVE} 1g)",
              f"vin_  inn   cm    dc 0 sin(0 {-DRIVE} 1g)",

@@ -187,12 +187,10 @@ below.
 3. Cases of the third round
 ---------------------------
 
-The third round read the plan for the layout. Cases 18, 19 and 21 concern the
-layout, the extraction and the fault copies of the driver, which are not drawn
-yet, and are held in ``signoff/pending`` under ``todo:cell:vga_driver`` and
-``todo:fault:shorted_load`` until the steps that draw them. Case 17 is held on
-the primitives, which are drawn at the driver's sizes, and case 20 on the
-schematic. Both are listed below.
+The third round read the plan for the layout. Case 17 is held on the
+primitives, which are drawn at the driver's sizes, case 20 on the schematic,
+and cases 18, 19 and 21 on the driver's layout (``aloft_cells/driver/layout.py``,
+``doc/vga_driver.rst``, section 12). All five are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -232,3 +230,43 @@ schematic. Both are listed below.
        corner, and the fault ``gate_to_ground``, which returns gate B to its
        first divider and fails ``gain_supply``. The stretch row
        ``gain_supply_bottom`` holds the spread at ``vctrl`` = 0, which misses.
+   * - 18
+     - Wire and via resistance may not reach the benches: Magic gives no
+       resistor in a cell of HBTs only, and one Via1 to Via4 cut is 20 Ω in
+       the technology LEF, so one cut short in an emitter array is worth
+       several millivolts.
+     - The emitter, degeneration, tail and load paths of each pair are drawn
+       as mirror images with equal cut counts; where the two sides land on
+       tracks 2.6 µm apart, the farther one is drawn wider to the same
+       squares. The R+C extraction of the driver carries resistance on
+       ``e1p``, ``e1n``, ``t1``, ``e2p``, ``e2n`` and ``mid``.
+     - The ``path_difference`` and ``path_total`` rows of
+       ``signoff/driver.toml`` (``benches/layout_checks.py paths``), the fault
+       ``short_via``, which removes one cut from the ``e1n`` landing and fails
+       ``path_difference``, and the rows of ``signoff/driver_rc.toml`` on the
+       R+C netlist (``offset_nominal_rc``, ``gain_max_rc``).
+   * - 19
+     - Every fault entry of the driver rebuilt only the schematic, so a fault
+       copy would keep the unpatched GDS.
+     - Every fault entry of ``signoff/driver.toml`` builds with ``make
+       driver-layout schematics``; the half-emitter patch opens the emitters
+       of half of device A in the pair generator and in the schematic, the
+       supply-referred gate patch moves the tap in the layout and in the
+       schematic, and the tail 2:1 patch changes the size table that both
+       read.
+     - The ``faults`` check of ``signoff run signoff/driver.toml``, with
+       ``shorted_load`` (a metal short across leg A of ``xrc1``, which must
+       fail ``lvs``) and ``short_via``; each patch was applied to a copy and
+       built, and LVS passed on every copy but ``shorted_load``.
+   * - 21
+     - Via arrays were sized for half a tail, while a static input sends the
+       whole tail through one side.
+     - Each side of a stage is sized for its whole tail at the top of the
+       ``iref`` range with the bank's largest ratio error, plus 10 %: 13 cuts
+       a level in stage 1 and 20 in stage 2 (``currents`` and
+       ``terminal_currents`` in ``aloft_cells/driver/layout.py``).
+     - The ``current_density`` row (``benches/layout_checks.py density``),
+       which solves each meshed net with the technology LEF's resistances and
+       holds every top-level box and via array to the LEF's densities. It
+       misses where a trunk of a primitive, 1 µm of Metal2, is carried out of
+       its ring (listed in ``signoff/pending``).

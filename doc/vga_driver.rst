@@ -1,5 +1,5 @@
 .. ------------------------------------------------------------------
-.. vga_driver.rst   design of the variable-gain driver, schematic level
+.. vga_driver.rst   design of the variable-gain driver, schematic and layout
 .. ------------------------------------------------------------------
 
 ======================
@@ -17,11 +17,12 @@ an ``sg13_hv_nmos`` pair. Every device sits in a library primitive, and the
 top cell adds only wiring and the 100 Ω load.
 
 This sheet covers the schematic (``schematics/vga_driver.spice``, written by
-``make schematics`` from ``aloft_cells/driver/sizes.py``). The top-level
-layout is not drawn yet, so every row of ``signoff/driver.toml`` is held on the
-schematic. The primitives are drawn at the driver's sizes and signed off in
+``make schematics`` from ``aloft_cells/driver/sizes.py``) and the layout
+(``build/gds/vga_driver.gds``, written by ``make driver-layout`` from the same
+size table). The primitives are drawn at the driver's sizes and signed off in
 ``signoff/driver_cells.toml``, and section 4 judges the driver with them
-extracted.
+extracted. Section 12 gives the layout, its own checks and the rows on the
+extracted layout; sections 7 to 9 give the rows on the schematic.
 
 1. Ports
 --------
@@ -683,22 +684,167 @@ new supply and one sample failed to converge.
 ----------
 
 The planted faults of the driver are listed below. Each is a patch that
-``signoff`` applies to a copy of the project before it rebuilds the schematic.
+``signoff`` applies to a copy of the project, which then rebuilds the layout
+and the schematic (``make driver-layout schematics``), so a copy never keeps
+the unpatched GDS.
 
-=========================  =====================================  ====================
+=========================  =====================================  ========================
 Fault                      Patch                                  Must fail
-=========================  =====================================  ====================
-``half_emitter_offset``    half of input device A's units on      ``spec:offset``
-                           ``vss`` (``half_emitter.patch``)
+=========================  =====================================  ========================
+``half_emitter_offset``    half of input device A's units with    ``spec:offset``
+                           their emitters open, in the pair
+                           generator and in the schematic
+                           (``half_emitter.patch``)
 ``half_emitter_nominal``   the same                               ``spec:offset_nominal``
-``tail_two_to_one``        the 1:60 group doubled                 ``spec:supply_current``
-                           (``tail_two_to_one.patch``)
-``gate_to_ground``         gate B on its first divider, one leg   ``spec:gain_supply``
-                           from ``vdd`` and two to ``vss``
+``tail_two_to_one``        the 1:60 group doubled in the size     ``spec:supply_current``
+                           table (``tail_two_to_one.patch``)
+``gate_to_ground``         gate B on the divider tap one leg      ``spec:gain_supply``
+                           below ``vdd`` (0.8 ``vdd``), in the
+                           layout and the schematic
                            (``gate_to_ground.patch``)
-=========================  =====================================  ====================
+``shorted_load``           a Metal4 strap with a via array onto   ``lvs``
+                           each track across leg A of ``xrc1``
+                           (``shorted_load.patch``)
+``short_via``              one Via3 cut left out of the ``e1n``   ``spec:path_difference``
+                           landing on RE1 (``short_via.patch``)
+=========================  =====================================  ========================
 
-Each fault entry of ``signoff run signoff/driver.toml`` fails its row. In the
-``gate_to_ground`` copy the gain at ``vctrl`` = 0.6 V spreads 14.5 to 28.9 dB
-over supply at the three corners (``signoff sim`` of ``gain_law`` on the
-patched schematic), because the centre of the law moves to about 1 V.
+Every patch was applied to a copy of the project and built: LVS of the copy
+passed for all but ``shorted_load``, whose copy reports leg A of RC1 missing
+and ``o1p`` merged with ``vdd``. In the ``short_via`` copy the ``e1`` paths
+differ by 71.05 mΩ (``benches/layout_checks.py paths``), against 12.57 mΩ
+on the unpatched layout and the 50 mΩ of the row. The half-emitter patch
+opens the emitters of the units of device A in the upper half of the
+array, which holds half of them, so LVS stays clean in its copy.
+
+12. Layout
+----------
+
+12.1 Floorplan
+~~~~~~~~~~~~~~
+
+``aloft_cells/driver/layout.py`` generates every primitive at its driver size
+in one layout, places each as a subcell, and adds only wiring, ties, supply
+rails, pins and the floating 100 Ω load (the kit's ``rppd`` PCell, 8 µm by
+2.81 µm). The outline is 475 µm by 269 µm, 127,775 µm², so the area stretch
+row (20,000 µm²) is missed; the primitives' own boxes take about 43,000 µm²
+and the rest is channels, ties and the supply ring.
+
+.. image:: vga_driver_layout.svg
+
+The picture is written by ``python -m aloft_cells.driver.picture`` from the
+built GDS. The placement of each instance is listed below (origin of the
+primitive in µm, turned counterclockwise).
+
+=============  ====================  ==========  ===========================================
+Instance       Origin                Turned      Neighbours
+=============  ====================  ==========  ===========================================
+``xre1``       (0, 0)                0           under ``xin``, 18 µm channel for ``e1``
+``xin``        (0, 76)               0           stage-1 column on x = 0
+``xquad``      (0, 147)              0           on the pair's vertical axis
+``xrc1``       (0, 172)              0           above the quad, ``o1`` rises straight into it
+``xstage2``    (85, 146.75)          270°        bases at its two ends, beside the quad
+``xre2``       (109.7, 143.25)       270°        tracks run along stage 2's length
+``xce``        (163.8, 146.75)       270°        ``t1`` pad at its top, ``t2`` at its bottom
+``xrc2``       (217, 143.75)         270°        then the load and the output pins
+``xbank``      top-left (98.72,      0           under stage 2, grows right and down
+               81.78)
+``xcg``        (−131, 122)           0           above the gate taps of the dividers
+``xrs``        (−178, 122)           0           left of ``xcg``
+``xrl``        (−133, 145)           0           above ``xcg``
+``xdiv1``-5    (−95 − 24k, 0)        0 or 180°   alternate turns, so the chains snake
+=============  ====================  ==========  ===========================================
+
+Stage 2 stands on its end so that its two base trunks face ``o1p`` and
+``o1n`` at equal distance: the two Metal5 branches from the quad's load
+collectors to stage 2's bases are 125.1 µm and 126.1 µm long and run 6 µm
+apart where they are parallel. The emitter network, the capacitor array and
+RC2 follow stage 2 to the right with their tracks along its length, and the
+bank sits under them, so ``t1`` and ``mid`` cross no signal net. Stage 2 is
+placed beside the input pair's right edge (17 µm away), not on its axis; the
+pair is common-centroid in both axes, which cancels a linear gradient, but a
+heat source this close is a known weakness of the floorplan
+(``todo:layout:stage2_heat`` in ``signoff/pending``).
+
+12.2 Routing
+~~~~~~~~~~~~
+
+Signals run on Metal3 and Metal4 in the channels and on Metal5 over
+instances: the two ``e1`` straps lie on Metal5 over the input pair's emitter
+trunks, with a Via4 array on the emitter pad of every row, and the ``o1``
+branches and ``mid`` cross instances on Metal5. ``vdd`` runs on a ring of
+TopMetal2 around the block and ``vss`` on a ring of TopMetal1 under it, so
+each instance's n-well ring is strapped up to TopMetal2 and its p+ ring to
+TopMetal1 and the two supplies cross without a via. ``xre2`` has no room for
+straps and is joined to ``xstage2``'s rings on Metal2. No supply strap
+crosses the capacitor array.
+
+Every wire and via array is sized for its branch's largest DC current with
+``iref`` at 109 µA and the bank's largest ratio error, plus 10 %: 4.55 mA a
+side in stage 1 (13 cuts a level) and 7.13 mA in stage 2 (20 cuts a level).
+The emitter, tail, load and degeneration paths of each pair are mirror
+images with equal cut counts; where the two sides land on tracks 2.6 µm
+apart, the farther side's drop is drawn wider to the same number of squares.
+``inp`` and ``inn`` (150 µm against 279 µm) and ``bl`` and ``bd`` are not
+length-matched, because the pair's and the quad's trunks of the two sides
+sit at opposite ends of those primitives.
+
+12.3 Checks
+~~~~~~~~~~~
+
+DRC (the kit's deck) and LVS (Magic and netgen) pass under ``signoff run
+signoff/driver.toml``. The ring and dummy rule judges each primitive placed
+in the driver in its own frame and passes. The kit's KLayout LVS deck
+(``make lvs-kit``) compares the driver hierarchically and fails on the tap
+devices and dummies, which the driver's schematic leaves out of its
+primitives; it is listed as ``todo:lvs-kit:vga_driver``.
+
+The project's own layout checks run as benches of ``signoff/driver.toml`` and
+are listed below with their figures on the committed layout.
+
+=====================  =============================================  =========  ============
+Row                    Figure                                         Limit      Layout
+=====================  =============================================  =========  ============
+``current_density``    worst needed over drawn width or cut count     1.0        3.92
+``path_difference``    worst difference between the sides             50 mΩ      12.57 mΩ
+``path_total``         worst side over its allowance                  1.0        4.34
+``node_wiring``        worst node over its budget                     1.0        see 12.4
+``pair_balance``       worst pair difference (stretch)                3 %        see 12.4
+=====================  =============================================  =========  ============
+
+The current-density check reads the GDS, finds each top-level net and the
+primitive ports it reaches, and solves each meshed net as resistors from the
+technology LEF with each port feeding its own largest current in turn. Its
+nine misses are all where a primitive's 1 µm Metal2 trunk is carried out of
+the primitive's ring at the trunk's pitch: the stage-2 collector and emitter
+trunks and the bank's 1:60 output at 7.13 mA need 3.92 µm, the stage-1
+collector trunks, the dump trunk and the bank's 1:40 output at 4.55 mA need
+2.50 µm. A wider trunk option in the pair, quad and bank generators closes
+these.
+
+The path-resistance check takes the route of least resistance through the
+drawn top-level wiring from one port to the other (arrays that join the same
+two shapes counted together) with the LEF's sheet and cut values. The
+figures of each side are listed below.
+
+==========  ============  ============  ===============  ==========
+Path        p side (Ω)    n side (Ω)    Difference (mΩ)  Allowance
+==========  ============  ============  ===============  ==========
+``e1``      4.331         4.343         12.57            1.0 Ω
+``t1``      6.978         6.978         0.01             5.0 Ω
+``o1``      2.951         2.951         0.34             1.3 Ω
+``e2``      5.332         5.332         0.02             2.0 Ω
+``mid``     7.376         7.376         0.00             5.0 Ω
+==========  ============  ============  ===============  ==========
+
+Every path holds the 50 mΩ between its sides. The totals miss: the ``e1``
+path alone adds 4.3 Ω to RE1's 4 Ω, most of it in the 19-cut Via3 landing
+onto RE1's 0.6 µm track (1.05 Ω), the 8 µm Metal5 strap (1.3 Ω) and the
+Via4 arrays on the emitter pads (0.83 Ω).
+
+One extracted net's capacitance was compared with a hand sum
+(``python -m aloft_cells.analysis.net_capacitance``, run by pytest). From the
+drawn top-level boxes of ``bl`` (Metal2 to Metal4) and the LEF's area and
+edge capacitance the hand figure is 16.83 fF, against 17.25 fF to ground in
+the extracted netlist. The extracted net also holds 19.0 fF of coupling, of
+which 12.3 fF is to ``bd``, mostly along the quad's two base tracks.

@@ -21,11 +21,16 @@ PAIRS = [(2, 1), (4, 1), (4, 2), (8, 1), (8, 2), (8, 4), (48, 1), (48, 2), (48, 
 QUADS = [1, 4, 10]
 
 
+def klayout_run(definition):
+    """Run the build entry under klayout -zz with one -rd definition; returns the finished process."""
+    environment = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")))
+    return subprocess.run(["klayout", "-zz", "-r", str(ROOT / "aloft_cells" / "build.py"), "-rd", definition],
+                          capture_output=True, text=True, env=environment, timeout=600)
+
+
 def klayout_build(jobs):
     """Run the generators under klayout -zz; returns the finished process."""
-    environment = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")))
-    return subprocess.run(["klayout", "-zz", "-r", str(ROOT / "aloft_cells" / "build.py"), "-rd", f"jobs={json.dumps(jobs)}"],
-                          capture_output=True, text=True, env=environment, timeout=600)
+    return klayout_run(f"jobs={json.dumps(jobs)}")
 
 
 @pytest.fixture(scope="session")
@@ -55,6 +60,15 @@ def built(tmp_path_factory):
     done = klayout_build(jobs)
     assert done.returncode == 0, done.stdout + done.stderr
     return {Path(job["out"]).stem: Path(job["out"]) for job in jobs}
+
+
+@pytest.fixture(scope="session")
+def driver_gds(tmp_path_factory):
+    """GDS path of the vga_driver top cell, built once."""
+    path = tmp_path_factory.mktemp("driver") / "vga_driver.gds"
+    done = klayout_run(f"driver={path}")
+    assert done.returncode == 0 and path.is_file(), done.stdout + done.stderr
+    return path
 
 
 def case(path):

@@ -158,9 +158,26 @@ def check_cell(cell):
     return findings
 
 
+def marked(cell):
+    index = cell.layout().find_layer(*kit.MATCHED_GROUP)
+    return index is not None and not cell.shapes(index).is_empty()
+
+
 def check(path, name=None):
+    """Findings for a cell, or for each placed primitive of a block that draws no group of its own.
+
+    A block places its primitives turned, so each is judged in its own
+    frame, where its rows run along x.
+    """
     layout = read(path)
-    return check_cell(top_cell(layout, name))
+    top = top_cell(layout, name)
+    if marked(top):
+        return check_cell(top)
+    children = [layout.cell(index) for index in top.called_cells() if marked(layout.cell(index))]
+    if not children:
+        raise RuleError(f"{top.name} and its subcells have no matched-group marker on "
+                        f"{kit.MATCHED_GROUP[0]}/{kit.MATCHED_GROUP[1]}")
+    return [f"{child.name}: {finding}" for child in sorted(children, key=lambda c: c.name) for finding in check_cell(child)]
 
 
 def judge(paths, rule, cell, passed):

@@ -54,11 +54,11 @@ The Makefile targets are listed below.
 
 | Target | Does |
 |---|---|
-| `make layout` | writes every library cell to `build/gds/`, and the primitives at the driver's sizes to `build/gds/driver/` (`make driver-cells`) |
-| `make netlists` | extracts every cell of `signoff/primitives.toml` and `signoff/driver_cells.toml` with `signoff extract` into `build/extracted/` |
+| `make layout` | writes every library cell to `build/gds/`, the primitives at the driver's sizes to `build/gds/driver/` (`make driver-cells`), and the driver's top cell to `build/gds/vga_driver.gds` (`make driver-layout`) |
+| `make netlists` | extracts every cell of `signoff/primitives.toml`, `signoff/driver_cells.toml` and `signoff/driver.toml` (the driver with R+C) with `signoff extract` into `build/extracted/` |
 | `make test` | runs pytest |
-| `make check-rings` | the guard-ring and end-dummy rule on every cell with a matched group |
-| `make lvs-kit` | the kit's KLayout LVS deck on every cell |
+| `make check-rings` | the guard-ring and end-dummy rule on every cell with a matched group, and on every primitive placed in the driver, each in its own frame |
+| `make lvs-kit` | the kit's KLayout LVS deck on every cell and on the driver |
 | `make signoff` | `signoff run` on `signoff/primitives.toml`, `signoff/driver_cells.toml` and `signoff/driver.toml` |
 | `make characterise` | unit data of the kit devices into `aloft_cells/analysis/unit_data.json` (about 3 min, outside CI) |
 | `make ft-study` | fT of `npn13G2` by hand against the simulated \|h21\| (extrapolated and crossing), for `doc/ft_study.rst` (under a minute, outside CI) |
@@ -69,6 +69,8 @@ The Makefile targets are listed below.
 | `make trials` | sizing trials of `vga_driver` on a copy of the schematic with 40 fF of wiring per node, into `doc/driver_trials.rst` (about 30 min, outside CI) |
 | `make trials-extracted` | the same trials with the signal-path primitives drawn at each trial's sizes, extracted and put in place of their subcircuits, and 20 fF of top-level wiring per node, into `doc/driver_trials_extracted.rst` (about 30 min, outside CI) |
 | `make coupling` | capacitance to ground, to the partner and to other nets of every signal port of the driver's primitives, and the sum on each internal node of the driver |
+| `python -m aloft_cells.analysis.balance NETLIST` | each internal node of `vga_driver` against its node budget, and the capacitance and wiring-resistance difference of each differential pair (3 % limit, reported only), from the R+C extracted netlist; `benches/balance.py` prints the same as a signoff bench |
+| `python3 benches/layout_checks.py density` and `... paths` | current density of the driver's top-level wiring against the technology LEF at each port's largest DC current plus 10 %, and the resistance of the two sides of each emitter, degeneration, tail and load path (signoff benches of `signoff/driver.toml`) |
 | `python -m aloft_cells.analysis.sidewall` | coupling of `a2` to `b2` in the load pair by hand from the drawn metal and Magic's rules of the kit, against the extracted netlist (run by pytest) |
 | `make mc` | every row with samples at 300 seeds, with its 40-seed figure beside it, into `doc/monte_carlo.rst` and two offset histograms (about 20 min, outside CI) |
 | `python -m aloft_cells.analysis.crossings` | the shortest benches of the driver and the primitives at the four corner crossings, into `doc/corner_crossings.rst` (a few minutes, outside CI) |
