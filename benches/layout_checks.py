@@ -3,10 +3,15 @@
 # layout_checks.py  current density and pair paths of vga_driver
 # ------------------------------------------------------------------
 # Run by signoff as a command bench without corners: it reads the GDS
-# that 'make layout' wrote and prints the figures of one check.
+# that 'make layout' wrote and prints the figures of one check.  The
+# netlist under test must have the GDS's pins as its ports, so the figures
+# belong to the circuit that the other benches simulate.
 
+import os
 import sys
 from pathlib import Path
+
+import klayout.db as db
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -39,6 +44,35 @@ def paths(gds):
     return lines + [f"worst_difference_mohm = {worst_difference * 1000:.2f}", f"worst_total_ratio = {worst_total:.4f}"]
 
 
+def pins(gds):
+    """Names of the texts inside pin boxes of the GDS's top cell."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    found = set()
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype != 25:
+            continue
+        boxes = [shape.bbox() for shape in top.shapes(layout.layer(info.layer, 2)).each() if not shape.is_text()]
+        for shape in top.shapes(index).each():
+            if shape.is_text() and any(box.contains(db.Point(shape.text.x, shape.text.y)) for box in boxes):
+                found.add(shape.text.string)
+    return top.name, found
+
+
+def same_circuit(gds, netlist):
+    """Fail unless the netlist holds the GDS's top cell with the pins as its ports."""
+    cell, found = pins(gds)
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            if set(words[2:]) != found:
+                raise WiringError(f"the netlist's {cell} has ports {sorted(words[2:])}, the layout's pins are {sorted(found)}")
+            return
+    raise WiringError(f"the netlist holds no subcircuit {cell}")
+
+
 def main(argv):
     if len(argv) not in (2, 3) or argv[1] not in ("density", "paths"):
         print("usage: layout_checks.py density|paths [GDS]", file=sys.stderr)
@@ -47,7 +81,12 @@ def main(argv):
     if not gds.is_file():
         print(f"error: no layout at {gds}; run make layout", file=sys.stderr)
         return 1
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist or not Path(netlist).is_file():
+        print(f"error: SIGNOFF_NETLIST is not a file: {netlist!r}", file=sys.stderr)
+        return 1
     try:
+        same_circuit(gds, netlist)
         print("\n".join(density(gds) if argv[1] == "density" else paths(gds)))
     except WiringError as error:
         print(f"error: {error}", file=sys.stderr)
