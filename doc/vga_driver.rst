@@ -848,3 +848,115 @@ drawn top-level boxes of ``bl`` (Metal2 to Metal4) and the LEF's area and
 edge capacitance the hand figure is 16.83 fF, against 17.25 fF to ground in
 the extracted netlist. The extracted net also holds 19.0 fF of coupling, of
 which 12.3 fF is to ``bd``, mostly along the quad's two base tracks.
+
+12.4 Wiring per node and pair balance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The node figures of the extracted layout (capacitance to ground and to other
+nets plus twice the coupling to the partner, ``benches/balance.py`` on the C
+extraction of ``signoff run signoff/driver.toml``) are listed below against
+the budget of section 4.4.
+
+=========  ==============  ==============  ==========  ==========================
+Node       p side          n side          Budget      State
+=========  ==============  ==============  ==========  ==========================
+``c1``     175.7 fF        175.7 fF        184 fF      held
+``o1``     40.1 fF         41.2 fF         45 fF       held
+``out``    58.3 fF         60.2 fF         42 fF       over, ratio 1.434
+``e1``     507.5 fF        508.5 fF        495 fF      over, ratio 1.027
+``e2``     140.2 fF        147.3 fF        141 fF      n side over, ratio 1.045
+=========  ==============  ==============  ==========  ==========================
+
+``o1``, the node that sets the bandwidth, holds its budget with 3.8 fF to
+spare. The output nets carry 7.13 mA on about 3.9 µm of Metal4 for some
+150 µm from stage 2 to RC2, the load and the pins, which costs about 0.2 GHz
+at ``slow_hot`` (0.010 GHz/fF).
+
+The capacitance difference between the two nets of each pair is 0.0 % for
+``c1``, 0.3 % for ``e1``, 3.0 % for ``o1``, 3.5 % for ``out``, 6.7 % for
+``e2``, 10.1 % for ``inp`` and ``inn`` and 20.7 % for ``bl`` and ``bd``. The
+pair-balance row is a stretch row until every pair holds 3 %. On the R+C
+extraction its resistance figure is the plain sum of a net's wiring
+resistors, which follows how finely the extraction cuts a net more than the
+resistance between its ends, so the effective resistances of section 12.5
+are the figures to read.
+
+12.5 Rows on the extracted layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every row of ``signoff/driver.toml`` runs on the layout with Magic's C
+extraction, at the three corners and in the samples. The rows that wire
+resistance moves also run on the R+C extraction in ``signoff/driver_rc.toml``
+at the three corners, without samples. The binding rows are listed below on
+the schematic (section 7), on the C extraction and on the R+C extraction, at
+the worst corner of each, from ``signoff run`` of both configurations on the
+committed layout. The R+C figures of ``gain_range`` and ``supply_current``
+come from a first run of ``driver_rc.toml`` that also held those two rows,
+which were then dropped from it to save CI time because they hold with
+margin.
+
+=====================  ==========  =====================  =====================  =====================
+Row                    Limit       Schematic              C extraction           R+C extraction
+=====================  ==========  =====================  =====================  =====================
+``gain_max``           ≥ 12 dB     15.49 (``slow_hot``)   15.49 (``slow_hot``)   10.16 (``slow_hot``)
+``bandwidth``          ≥ 10 GHz    21.6 (``slow_hot``)    11.92 (``slow_hot``)   16.90 (``slow_hot``)
+``peaking``            ≤ 1 dB      2.53 (``fast_cold``)   0.63 (``fast_cold``)   3.84 (``fast_cold``)
+``gain_range``         ≥ 20 dB     see section 7          50.8 (``slow_hot``)    52.5 (``slow_hot``)
+``offset`` (3σ, 40)    ±3 mV       see section 8          −1.72 (``tt``)         not run
+``offset_nominal``     ±3 mV       0                      0.00                   −3.50 (``fast_cold``)
+``offset_hot``         ±3 mV       see section 8          −2.46 (``slow_hot``)   not run
+``supply_current``     ≤ 12 mA     11.01 (``fast_cold``)  11.01 (``fast_cold``)  11.02 (``fast_cold``)
+``vce_dc``             ≤ 1.5 V     see section 7          1.227 (``fast_cold``)  not run
+``vce_transient``      ≤ 1.5 V     see section 7          1.307 (``tt``)         not run
+``control_current``    ≤ 30 µA     33.3 (``fast_cold``)   33.34 (``fast_cold``)  not run
+=====================  ==========  =====================  =====================  =====================
+
+On the C extraction every binding row but ``control_current`` holds, and the
+bandwidth at ``slow_hot`` (11.92 GHz) meets the design target of 11.5 GHz.
+The R+C extraction shows what the C extraction leaves out: between the input
+pair's emitter node and RE1's resistor ends the wiring holds 8.05 Ω and
+7.04 Ω on the two sides (o1: 7.41 and 6.55 Ω to RC1's ends, e2: 7.76 and
+7.33 Ω), against RE1's 4 Ω. Most of it lies inside the primitives, in RE1's
+0.6 µm Metal3 tracks and its segment contacts, which the drawn top-level
+paths of section 12.3 do not hold. The degeneration about trebles, the gain
+falls to 10.16 dB at ``slow_hot``, the stage-2 emitter zero now peaks, and
+the 1 Ω difference between the sides gives −3.3 to −3.5 mV of offset. These
+rows are listed in ``signoff/pending`` and are the next step's work: wider
+tracks and more contacts in the low-value load pairs, then the sizes.
+
+12.6 Extraction and run time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic's R+C extraction carries resistance on the emitter and tail nets:
+11 wiring resistors on ``e1p`` and on ``e1n``, 135 on ``t1``, 26 on ``e2p``
+and on ``e2n`` and 208 on ``mid``. It also holds 2235 resistors on ``vss``
+(up to 2e14 Ω) and leaves 83 rppd bodies on floating nodes. On that netlist
+every operating point needs gmin stepping: one operating point of the two
+driver copies of ``ac`` took 27 s on an idle core, and ``signoff run`` of the
+whole specification on it took 24 min of wall time and 148 CPU-minutes, with
+12 of the 40 ``gain_control`` samples and ``gain_law`` at ``slow_hot`` losing
+the operating point. The driver's share of CI is 17 minutes on 8 cores, so
+the whole specification runs on the C extraction, where 1 TΩ from every node
+to ground (``rshunt``) lets dynamic gmin stepping finish, and the rows that
+resistance moves run on the R+C netlist without samples.
+
+The time of one run of each bench on the extracted layout at ``tt`` is listed
+below, from the runs above while other runs shared the 8 cores.
+
+================  ======================  ======================
+Bench             C extraction            R+C extraction
+================  ======================  ======================
+``ac``            45 s                    223 s
+``gain_control``  67 s a sample           269 s
+``gain_law``      7.1 min                 not run
+``offset``        33 s a sample           175 s
+``dc``            14 s                    131 s
+``vce``           90 s                    not run
+``compression``   120 s                   not run
+``noise``         15 s                    not run
+``psrr``          29 s                    not run
+================  ======================  ======================
+
+The ``vce`` transient was shortened from 12 ns at 10 ps to 8 ns at 20 ps, with
+both ``vctrl`` steps kept, and ``compression`` from four periods at 5 ps to
+three at 10 ps, with the last two integrated as before.

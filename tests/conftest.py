@@ -8,6 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -73,3 +74,18 @@ def driver_gds(tmp_path_factory):
 
 def case(path):
     return json.loads((CASES / path).read_text())
+
+
+# ------------------------------------------------------------------
+# Synthetic layouts
+# ------------------------------------------------------------------
+def nm(microns):
+    return round(microns * 1000)
+
+
+def box(cell, layer, left, bottom, right, top):
+    cell.shapes(cell.layout().layer(*layer)).insert(db.Box(nm(left), nm(bottom), nm(right), nm(top)))
+
+
+def label(cell, layer, text, x, y):
+    cell.shapes(cell.layout().layer(*layer)).insert(db.Text(text, db.Trans(db.Point(nm(x), nm(y)))))

@@ -8,6 +8,7 @@ import klayout.db as db
 import pytest
 
 from aloft_cells.analysis import current_density, gds_wiring, path_resistance
+from conftest import box, label, nm
 
 PAIR = "hbt_pair_abba_input"
 LOAD = "rppd_load_pair_re1"
@@ -23,16 +24,6 @@ CUT = 20.0
 CURRENTS = {(PAIR, "e1"): 10, (LOAD, "a1"): 10, (PAIR, "e2"): 10, (LOAD, "b1"): 10}
 
 
-def nm(microns):
-    return round(microns * 1000)
-
-
-def box(cell, layer, left, bottom, right, top):
-    cell.shapes(cell.layout().layer(*layer)).insert(db.Box(nm(left), nm(bottom), nm(right), nm(top)))
-
-
-def label(cell, layer, text, x, y):
-    cell.shapes(cell.layout().layer(*layer)).insert(db.Text(text, db.Trans(db.Point(nm(x), nm(y)))))
 
 
 def side(width=2.0, columns=4, rows=4, extra=0.0, arrays=1):

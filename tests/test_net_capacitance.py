@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from aloft_cells.analysis import gds_wiring, net_capacitance
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, box, label, nm
 
 EXTRACTED = ROOT / "build" / "extracted" / "vga_driver.spice"
 CASE = CASES / "net_capacitance" / "block.spice"
@@ -26,16 +26,6 @@ EXTRACTED_BL = 1.0 + 0.5 + 0.25 + 0.125 + 0.0625 + 0.03125
 GROUND_BL = 1.0 + 0.5 + 0.0625 + 0.03125
 
 
-def nm(microns):
-    return round(microns * 1000)
-
-
-def box(cell, layer, left, bottom, right, top):
-    cell.shapes(cell.layout().layer(*layer)).insert(db.Box(nm(left), nm(bottom), nm(right), nm(top)))
-
-
-def label(cell, layer, text, x, y):
-    cell.shapes(cell.layout().layer(*layer)).insert(db.Text(text, db.Trans(db.Point(nm(x), nm(y)))))
 
 
 def build(path):
@@ -171,12 +161,14 @@ def test_missing_or_garbled_lef_fails(tmp_path, edit, says):
 # ------------------------------------------------------------------
 
 def test_command_prints_its_figures(tmp_path, capsys):
-    assert net_capacitance.main([str(build(tmp_path / "block.gds")), str(CASE), "bl"]) == 0
+    # one more femtofarad to ground brings the case inside the limits
+    path = netlist(tmp_path, "Cw0 bl vss 1e-15", "Cw0 bl vss 2e-15")
+    assert net_capacitance.main([str(build(tmp_path / "block.gds")), str(path), "bl"]) == 0
     out = capsys.readouterr().out.splitlines()
     printed = {name: float(value) for name, value in (line.split(" = ") for line in out[:4])}
-    assert printed == {"hand_ff": pytest.approx(HAND, abs=5e-4), "ground_ff": pytest.approx(GROUND_BL, abs=5e-4),
-                       "extracted_ff": pytest.approx(EXTRACTED_BL, abs=5e-4),
-                       "ratio": pytest.approx(HAND / GROUND_BL, abs=5e-5)}
+    assert printed == {"hand_ff": pytest.approx(HAND, abs=5e-4), "ground_ff": pytest.approx(GROUND_BL + 1, abs=5e-4),
+                       "extracted_ff": pytest.approx(EXTRACTED_BL + 1, abs=5e-4),
+                       "ratio": pytest.approx(HAND / (GROUND_BL + 1), abs=5e-5)}
 
 
 def test_command_outside_the_limits_exits_non_zero(tmp_path, capsys):
