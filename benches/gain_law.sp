@@ -64,16 +64,19 @@ end
 * The supply is set as the parameter and the netlist reset, so that the input
 * common mode ({vin}) and the start values follow it as from a vdd-referred
 * stage; altering the source alone leaves start values above the new supply.
-* (a '<' inside a let would be taken as a redirection)
+* One reset a supply; the bottom of the law follows from the middle's
+* operating point, which costs far less than a second reset.
 let step = 0
-while step < 6
-  let level = supplies[step - 3 * floor(step / 3)]
+while step < 3
+  let level = supplies[step]
   alterparam vdd = $&level
   reset
-  let level = middle * (step lt 3)
-  alter vc dc = level
+  alter vc dc = middle
   ac lin 1 100e6 100e6
   let held[step] = db(abs(v(outp) - v(outn)))
+  alter vc dc = 0
+  ac lin 1 100e6 100e6
+  let held[step + 3] = db(abs(v(outp) - v(outn)))
   let step = step + 1
 end
 

@@ -691,11 +691,10 @@ the unpatched GDS.
 =========================  =====================================  ========================
 Fault                      Patch                                  Must fail
 =========================  =====================================  ========================
-``half_emitter_offset``    half of input device A's units with    ``spec:offset``
+``half_emitter_nominal``   half of input device A's units with    ``spec:offset_nominal``
                            their emitters open, in the pair
                            generator and in the schematic
                            (``half_emitter.patch``)
-``half_emitter_nominal``   the same                               ``spec:offset_nominal``
 ``tail_two_to_one``        the 1:60 group doubled in the size     ``spec:supply_current``
                            table (``tail_two_to_one.patch``)
 ``gate_to_ground``         gate B on the divider tap one leg      ``spec:gain_supply``
@@ -708,6 +707,12 @@ Fault                      Patch                                  Must fail
 ``short_via``              one Via3 cut left out of the ``e1n``   ``spec:path_difference``
                            landing on RE1 (``short_via.patch``)
 =========================  =====================================  ========================
+
+The half-emitter patch also had an entry against the 40-sample ``offset``
+row. In a fault copy ``signoff`` runs the samples one after another, about
+28 s each on the extracted layout, so that entry took 19 minutes and is left
+out of CI (``todo:fault:half_emitter_offset``); the nominal entry catches the
+same patch at the three corners.
 
 Every patch was applied to a copy of the project and built: LVS of the copy
 passed for all but ``shorted_load``, whose copy reports leg A of RC1 missing
