@@ -68,6 +68,7 @@ signoff: layout
 	$(SIGNOFF) run signoff/primitives.toml
 	$(SIGNOFF) run signoff/driver_cells.toml
 	$(SIGNOFF) run signoff/driver.toml
+	$(SIGNOFF) run signoff/driver_rc.toml
 
 # ------------------------------------------------------------------
 # Hand analysis and characterisation, outside CI

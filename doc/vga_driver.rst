@@ -651,7 +651,7 @@ Bench               Does
 ``vce``             ``benches/vce.py`` reads the netlist under test, finds every
                     ``npn13G2`` and holds each collector-emitter voltage over
                     a DC sweep of ``vctrl`` and the input common mode and over
-                    a 12 ns transient with 0.2 V of drive on each input at
+                    an 8 ns transient with 0.2 V of drive on each input at
                     1 GHz and ``vctrl`` stepped from 1.2 to 0 V and back
 ==================  ==========================================================
 
@@ -697,10 +697,10 @@ Fault                      Patch                                  Must fail
                            (``half_emitter.patch``)
 ``tail_two_to_one``        the 1:60 group doubled in the size     ``spec:supply_current``
                            table (``tail_two_to_one.patch``)
-``gate_to_ground``         gate B on the divider tap one leg      ``spec:gain_supply``
-                           below ``vdd`` (0.8 ``vdd``), in the
-                           layout and the schematic
-                           (``gate_to_ground.patch``)
+``gate_to_ground``         gate B on a divider of one leg from    ``spec:gain_supply``
+                           ``vdd`` and two to ``vss`` (2/3
+                           ``vdd``), in the layout and the
+                           schematic (``gate_to_ground.patch``)
 ``shorted_load``           a Metal4 strap with a via array onto   ``lvs``
                            each track across leg A of ``xrc1``
                            (``shorted_load.patch``)
@@ -713,6 +713,13 @@ row. In a fault copy ``signoff`` runs the samples one after another, about
 28 s each on the extracted layout, so that entry took 19 minutes and is left
 out of CI (``todo:fault:half_emitter_offset``); the nominal entry catches the
 same patch at the three corners.
+
+A first version of the supply-referred gate took the tap one leg below
+``vdd`` (0.8 ``vdd``); it held the steering at its low end, where the gain
+is flat against supply, and the CI run of 2026-12-21 reported it missed.
+With gate B at 2/3 ``vdd`` the gain at ``vctrl`` = 0.6 V spreads 21.5 dB
+over supply at ``tt`` (``signoff sim`` of ``gain_law`` on the patched
+schematic).
 
 Every patch was applied to a copy of the project and built: LVS of the copy
 passed for all but ``shorted_load``, whose copy reports leg A of RC1 missing
@@ -732,7 +739,7 @@ array, which holds half of them, so LVS stays clean in its copy.
 in one layout, places each as a subcell, and adds only wiring, ties, supply
 rails, pins and the floating 100 Ω load (the kit's ``rppd`` PCell, 8 µm by
 2.81 µm). The outline is 475 µm by 269 µm, 127,775 µm², so the area stretch
-row (20,000 µm²) is missed; the primitives' own boxes take about 43,000 µm²
+row (20,000 µm²) is missed; the primitives' own boxes and the load take 48,660 µm²
 and the rest is channels, ties and the supply ring.
 
 .. image:: vga_driver_layout.svg
@@ -946,21 +953,30 @@ to ground (``rshunt``) lets dynamic gmin stepping finish, and the rows that
 resistance moves run on the R+C netlist without samples.
 
 The time of one run of each bench on the extracted layout at ``tt`` is listed
-below, from the runs above while other runs shared the 8 cores.
+below, from the CI run of the committed layout, in which the driver's run
+shared the 8 cores with the tests and the other configurations (R+C with
+KLU, as ``driver_rc.toml`` sets it).
 
 ================  ======================  ======================
 Bench             C extraction            R+C extraction
 ================  ======================  ======================
-``ac``            45 s                    223 s
-``gain_control``  67 s a sample           269 s
-``gain_law``      7.1 min                 not run
-``offset``        33 s a sample           175 s
-``dc``            14 s                    131 s
-``vce``           90 s                    not run
-``compression``   120 s                   not run
-``noise``         15 s                    not run
-``psrr``          29 s                    not run
+``ac``            23 s                    52 s
+``gain_control``  29 s a sample           not run
+``gain_law``      318 s                   not run
+``offset``        32 s a sample           102 s
+``dc``            6 s                     not run
+``vce``           197 s                   not run
+``compression``   231 s                   not run
+``noise``         10 s                    not run
+``psrr``          33 s a sample           not run
 ================  ======================  ======================
+
+Every operating point of ``gain_law`` starts afresh, so its 25 control
+steps and supply points cost 28 operating points at each corner. It now
+resets once a supply and takes the bottom of the law from the middle's
+state. In a fault copy ``signoff`` runs a row's corners and samples one after
+another, so ``gate_to_ground`` (three ``gain_law`` runs) is the longest
+fault.
 
 The ``vce`` transient was shortened from 12 ns at 10 ps to 8 ns at 20 ps, with
 both ``vctrl`` steps kept, and ``compression`` from four periods at 5 ps to

@@ -59,7 +59,7 @@ The Makefile targets are listed below.
 | `make test` | runs pytest |
 | `make check-rings` | the guard-ring and end-dummy rule on every cell with a matched group, and on every primitive placed in the driver, each in its own frame |
 | `make lvs-kit` | the kit's KLayout LVS deck on every cell and on the driver |
-| `make signoff` | `signoff run` on `signoff/primitives.toml`, `signoff/driver_cells.toml` and `signoff/driver.toml` |
+| `make signoff` | `signoff run` on `signoff/primitives.toml`, `signoff/driver_cells.toml`, `signoff/driver.toml` (every row on the C-extracted layout) and `signoff/driver_rc.toml` (the rows that wire resistance moves, on the R+C-extracted layout) |
 | `make characterise` | unit data of the kit devices into `aloft_cells/analysis/unit_data.json` (about 3 min, outside CI) |
 | `make ft-study` | fT of `npn13G2` by hand against the simulated \|h21\| (extrapolated and crossing), for `doc/ft_study.rst` (under a minute, outside CI) |
 | `python -m aloft_cells.rules.translation build/gds/hbt_steering_quad.gds` | side n of the steering quad against side p moved, on every layer and net |
