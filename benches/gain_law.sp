@@ -1,6 +1,6 @@
-gain_law  vga_driver gain law over vctrl in 50 mV steps and its supply shift
+gain_law  vga_driver gain law over vctrl in 50 mV steps
 * ------------------------------------------------------------------
-* gain_law.sp   gain at 100 MHz over vctrl, slope and supply shift
+* gain_law.sp   gain at 100 MHz over vctrl and its slope
 * ------------------------------------------------------------------
 
 .param vin  = {vdd-1.2}
@@ -22,7 +22,7 @@ xdut  inp   inn   outp  outn  vctrl iref  vdd   0     vga_driver
 
 .control
 * The middle of the 0 to 1.2 V control range.  The slope is read over one
-* step either side of it, and the gain is held against supply there.
+* step either side of it.
 let middle = 0.6
 let pitch  = 0.05
 let points = 25
@@ -31,14 +31,9 @@ let centre = floor(middle / pitch + 0.5)
 * Vectors made before the first analysis outlive every plot that follows.
 let law      = vector(points)
 let steer    = vector(2)
-let supplies = vector(3)
-let held     = vector(6)
 let step     = 0
 let level    = 0
 let value    = 0
-let supplies[0] = 2.97
-let supplies[1] = 3.3
-let supplies[2] = 3.63
 
 * ------------------------------------------------------------------
 * Law at the corner's own supply
@@ -55,28 +50,6 @@ while step < points
   let law[step] = db(abs(v(outp) - v(outn)))
   let value = law[step]
   echo law_point $&level $&value
-  let step = step + 1
-end
-
-* ------------------------------------------------------------------
-* Middle and bottom of the law at 2.97, 3.3 and 3.63 V
-* ------------------------------------------------------------------
-* The supply is set as the parameter and the netlist reset, so that the input
-* common mode ({vin}) and the start values follow it as from a vdd-referred
-* stage; altering the source alone leaves start values above the new supply.
-* One reset a supply; the bottom of the law follows from the middle's
-* operating point, which costs far less than a second reset.
-let step = 0
-while step < 3
-  let level = supplies[step]
-  alterparam vdd = $&level
-  reset
-  alter vc dc = middle
-  ac lin 1 100e6 100e6
-  let held[step] = db(abs(v(outp) - v(outn)))
-  alter vc dc = 0
-  ac lin 1 100e6 100e6
-  let held[step + 3] = db(abs(v(outp) - v(outn)))
   let step = step + 1
 end
 
@@ -99,17 +72,7 @@ let gain_top_db = law[points - 1]
 let slope_db_v = (law[centre + 1] - law[centre - 1]) / (2 * pitch)
 let steer_mid_mv = steer[0]
 let steer_top_mv = steer[1]
-let gain_mid_low_db = held[0]
-let gain_mid_nominal_db = held[1]
-let gain_mid_high_db = held[2]
-let mid = held[0, 2]
-let bottom = held[3, 5]
-let supply_shift_db = vecmax(abs(mid - held[1]))
-let supply_span_db = vecmax(mid) - vecmin(mid)
-let supply_span_bottom_db = vecmax(bottom) - vecmin(bottom)
 
 print gain_mid_db gain_top_db slope_db_v fall_db steer_mid_mv steer_top_mv
-print gain_mid_low_db gain_mid_nominal_db gain_mid_high_db supply_shift_db supply_span_db
-print supply_span_bottom_db
 .endc
 .end

@@ -636,9 +636,9 @@ Bench               Does
                     ``gain_range_mismatch`` row runs it in 40 samples
 ``gain_law``        gain at 100 MHz over ``vctrl`` from 0 to 1.2 V in 50 mV
                     steps, the largest fall between steps, the slope at the
-                    middle (0.6 V), the steering at the middle and the top,
-                    and the spread of the gain over 2.97, 3.3 and 3.63 V at
-                    the middle and at ``vctrl`` = 0
+                    middle (0.6 V) and the steering at the middle and the top
+``gain_supply``     the spread of the gain at 100 MHz over 2.97, 3.3 and
+                    3.63 V at the middle of the law and at ``vctrl`` = 0
 ``offset``          DC sweep of the input difference over ±60 mV in 1 mV steps
                     at ``vctrl`` = 1.2 V, in two halves from zero; the null of
                     the output is interpolated
@@ -676,9 +676,13 @@ Every operating point will cost more on the extracted netlist, so the sweep
 was put in ``gain_law``, which runs at the three corners only:
 9 s at ``tt``, 45 s at ``fast_cold`` and 102 s at ``slow_hot``, where about
 400 iterations per operating point remain whatever the start values. Each
-step of the supply in ``gain_law`` sets ``vdd`` as the parameter and resets
-the netlist, because altering the source alone left start values above the
-new supply and one sample failed to converge.
+step of the supply sets ``vdd`` as the parameter and resets the netlist,
+because altering the source alone left start values above the new supply
+and one sample failed to converge. On the extracted layout the supply steps
+were moved to their own bench, ``gain_supply``, which resets once a supply
+and takes the bottom of the law from the middle's state, so the
+``gate_to_ground`` fault, which runs the ``gain_supply`` row at the three
+corners one after another, no longer waits for the 25-step law.
 
 11. Faults
 ----------
@@ -972,11 +976,11 @@ Bench             C extraction            R+C extraction
 ================  ======================  ======================
 
 Every operating point of ``gain_law`` starts afresh, so its 25 control
-steps and supply points cost 28 operating points at each corner. It now
-resets once a supply and takes the bottom of the law from the middle's
-state. In a fault copy ``signoff`` runs a row's corners and samples one after
-another, so ``gate_to_ground`` (three ``gain_law`` runs) is the longest
-fault.
+steps cost 25 operating points at each corner. In a fault copy ``signoff``
+runs a row's corners and samples one after another, so the supply steps
+that the ``gate_to_ground`` fault needs are a bench of their own
+(``gain_supply``). The CI run with ``gain_law`` still holding them took
+25 min 4 s on a clean clone, of which the driver's run took 23 min.
 
 The ``vce`` transient was shortened from 12 ns at 10 ps to 8 ns at 20 ps, with
 both ``vctrl`` steps kept, and ``compression`` from four periods at 5 ps to

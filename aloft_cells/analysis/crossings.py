@@ -19,7 +19,7 @@ WORK = ROOT / "build" / "crossings"
 REPORT = ROOT / "doc" / "corner_crossings.rst"
 
 # (config, benches, samples, schematic); the driver has no layout yet
-RUNS = (("driver", ("ac", "gain_control", "gain_law", "dc", "vce"), 0, True),
+RUNS = (("driver", ("ac", "gain_control", "gain_law", "gain_supply", "dc", "vce"), 0, True),
         ("primitives", ("mirror", "pair"), 40, False))
 
 ABOUT = {
