@@ -980,7 +980,7 @@ steps cost 25 operating points at each corner. In a fault copy ``signoff``
 runs a row's corners and samples one after another, so the supply steps
 that the ``gate_to_ground`` fault needs are a bench of their own
 (``gain_supply``). The CI run with ``gain_law`` still holding them took
-25 min 4 s on a clean clone, of which the driver's run took 23 min.
+25 min 4 s on a clean clone, of which the driver's run took 23 min 56 s.
 
 The ``vce`` transient was shortened from 12 ns at 10 ps to 8 ns at 20 ps, with
 both ``vctrl`` steps kept, and ``compression`` from four periods at 5 ps to
