@@ -31,7 +31,6 @@ class Element:
     needed: float
     current: float   # mA
     ratio: float
-    loop: bool       # on a loop, so the current is a bound
 
 
 @dataclass
@@ -248,13 +247,13 @@ def check(gds, currents, margin=MARGIN, lef=None, idle=None):
         if any(loop for _, loop in flows.values()):
             flows = solved_currents(net, injected, layers)
 
-        for edge, (current, loop) in flows.items():
+        for edge, (current, _) in flows.items():
             if edge.array is None:
                 continue
             array = edge.array
             needed = math.ceil(settle(margin * current / layers[array.layer].density))
             elements.append(Element(net.title, "via", array.title, array.layer, array.cuts, needed, current,
-                                    needed / array.cuts, loop))
+                                    needed / array.cuts))
 
         pads = [pad_of(array) for array in net.arrays]
         for box in net.boxes:
@@ -269,7 +268,7 @@ def check(gds, currents, margin=MARGIN, lef=None, idle=None):
             current = sum(value for value, _ in touching) / 2
             needed = settle(margin * current / layers[box.layer].density)
             elements.append(Element(net.title, "box", box.title, box.layer, box.width, needed, current,
-                                    needed / box.width, any(loop for _, loop in touching)))
+                                    needed / box.width))
     if not elements:
         raise DensityError(f"{wiring.top} has no top-level wiring to check")
     return Density(margin, elements)
@@ -286,9 +285,8 @@ def lines(density):
     for element in sorted(density.elements, key=lambda element: -element.ratio):
         drawn = f"{element.drawn:.0f}" if element.kind == "via" else f"{element.drawn:.3f}"
         needed = f"{element.needed:.0f}" if element.kind == "via" else f"{element.needed:.3f}"
-        note = "  loop, current is a bound" if element.loop else ""
         out.append(f"{element.net:24s} {element.title:44s} {element.current:8.3f} {drawn:>8s} {needed:>8s} "
-                   f"{element.ratio:7.4f}{note}")
+                   f"{element.ratio:7.4f}")
     return out
 
 
