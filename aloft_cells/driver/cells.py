@@ -22,7 +22,8 @@ SIGNAL_PATH = ("xin", "xre1", "xquad", "xrc1", "xstage2", "xre2", "xce", "xrc2")
 
 
 def resistors(size):
-    return {"resistance": size.resistance, "width": size.width, "segments": size.segments}
+    return {"resistance": size.resistance, "width": size.width, "segments": size.segments,
+            "track": size.track, "stub": size.stub}
 
 
 def cells(s: Sizes = SIZES):

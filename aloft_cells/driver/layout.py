@@ -280,11 +280,11 @@ class Top:
     # ------------------------------------------------------------------
 
     def emitters1(self):
-        """e1p and e1n: a Metal5 strap over each emitter trunk, down into the channel, in to RE1 near its centre.
+        """e1p and e1n: a Metal5 strap over each emitter trunk, down into the channel and onto RE1's tracks.
 
-        Both sides land beside RE1's centre, where its ABBA segments mirror
-        each other, so the two paths are mirror images except for the 2.6 um
-        between the a1 and b1 tracks.
+        Each track carries a Metal4 plate over its whole length, and both
+        drops come down on Metal5 beside RE1's centre, so the two paths are
+        mirror images except for the track pitch, which the drop widths even out.
         """
         cell = self.placed["xin"].cell
         metal4 = db.Region(cell.begin_shapes_rec(self.layout.layer(*kit.METAL4)))
@@ -298,31 +298,33 @@ class Top:
                 raise ValueError(f"{net}: found {len(pads)} emitter pads on the trunk")
             strap = (min(tx1, tx2) - 2.75, max(tx1, tx2) + 4.25) if sign < 0 else (min(tx1, tx2) - 4.25, max(tx1, tx2) + 2.75)
             top = max(p.top for p in pads) / 1000 + 0.5
-            cut_total = 0
             for pad in pads:
-                cut_total += self.router.cuts(4, pad, endcap="x")
+                self.router.cuts(4, pad, endcap="x")
             self.box(5, strap[0], 15.0, strap[1], top, net)
-            inner = (-9.0, -1.0) if sign < 0 else (1.0, 9.0)
-            self.box(5, min(strap[0], inner[0]), 15.0, max(strap[1], inner[1]), 23.0, net)
-            self.stack(4, 5, inner[0], 15.0, inner[1], 23.0, net, branch="tail1")
-            _, (_, y1, _, y2) = self.port("xre1", track)
-            # the drop to the farther track is widened to the same squares as the nearer one
+            _, (rx1, ry1, rx2, ry2) = self.port("xre1", track)
             width = 8.0 * drops[track] / min(drops.values())
-            drop = (inner[1] - width, inner[1]) if sign < 0 else (inner[0], inner[0] + width)
-            self.box(4, *(sorted(drop)[0], y1, sorted(drop)[1], 23.0), net)
-            self.land("xre1", track, inner[0], inner[1], net, branch="tail1")
+            drop = (-1.0 - width, -1.0) if sign < 0 else (1.0, 1.0 + width)
+            self.box(5, min(strap[0], drop[0]), 15.0, max(strap[1], drop[1]), 23.0, net)
+            self.box(5, drop[0], ry1, drop[1], 23.0, net)
+            self.stack(3, 4, rx1, ry1, rx2, ry2, net, branch="tail1")
+            self.stack(4, 5, drop[0], ry1, drop[1], ry2, net, branch="tail1")
             self.router.label(5, net, um((strap[0] + strap[1]) / 2), um(19.0))
 
     def tail1(self):
-        """t1: both bottom tracks of RE1 beside its centre, joined below it and run to the bank."""
+        """t1: a Metal4 plate over both bottom tracks of RE1, down beside its centre and along to the bank."""
         bar = self.floor - 3.19
         rises = {track: self.port("xre1", track)[1][3] - bar for track in ("a2", "b2")}
+        _, (ax1, ay1, ax2, ay2) = self.port("xre1", "a2")
+        _, (bx1, by1, bx2, by2) = self.port("xre1", "b2")
+        self.box(4, min(ax1, bx1), by1, max(ax2, bx2), ay2, "t1")
+        for track in ("a2", "b2"):
+            _, (x1, y1, x2, y2) = self.port("xre1", track)
+            self.stack(3, 4, x1, y1, x2, y2, "t1", branch="tail1")
         for track, inner in (("a2", (-9.0, -1.0)), ("b2", (1.0, 9.0))):
             _, (_, y1, _, y2) = self.port("xre1", track)
             width = 8.0 * rises[track] / min(rises.values())
             rise = (inner[1] - width, inner[1]) if inner[0] < 0 else (inner[0], inner[0] + width)
             self.box(4, rise[0], bar, rise[1], y2, "t1")
-            self.land("xre1", track, *inner, "t1", branch="tail1")
         x1, y1, x2, y2 = self.extend("xbank", "out1", "down", bar - 3.0, "t1")
         self.stack(2, 4, x1, bar - 3.0, x2, bar + 3.0, "t1", branch="tail1", endcap="y")
         self.wire(4, [(-9.0, bar), ((x1 + x2) / 2, bar)], 6.0, "t1")

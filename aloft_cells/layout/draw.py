@@ -63,9 +63,16 @@ class Canvas:
         inset_x, inset_y = (wide, narrow) if endcap == "x" else (narrow, wide)
         for metal in range(lower, upper + 1):
             self.box(kit.METALS[metal], x1, y1, x2, y2)
+        xs = _spread(x1 + inset_x, x2 - inset_x, size, space)
+        ys = _spread(y1 + inset_y, y2 - inset_y, size, space)
+        if len(xs) > 3 and len(ys) > 3:
+            # arrays of more than three by three cuts keep the wider array space
+            wider = nm(kit.RULES["Vx.b1"])
+            xs = _spread(x1 + inset_x, x2 - inset_x, size, wider)
+            ys = _spread(y1 + inset_y, y2 - inset_y, size, wider)
         for level in range(lower, upper):
-            for x in _spread(x1 + inset_x, x2 - inset_x, size, space):
-                for y in _spread(y1 + inset_y, y2 - inset_y, size, space):
+            for x in xs:
+                for y in ys:
                     self.box(kit.VIAS[level], x, y, x + size, y + size)
 
 

@@ -22,8 +22,6 @@ GRID_UM = 0.01          # the PCell draws a width off this grid without contacts
 # ------------------------------------------------------------------
 
 GAP = 600               # EXTBlock to EXTBlock between segments
-STUB = 250
-TRACK = 600
 TRACK_GAP = 2000       # the two legs' tracks at one end, kept apart for their coupling
 TRACK_OFFSET = 500
 RING_CLEARANCE = 1000
@@ -31,8 +29,12 @@ LABEL_REACH = 1500      # tracks run past the row for their labels
 
 
 def interleaved(segments):
-    """A B A B ... then the same turned, so both legs share one centroid."""
-    half = "".join("AB"[k % 2] for k in range(segments))
+    """A B B A ... then the same turned, so both legs share one centroid.
+
+    From four segments a leg, each leg also has the same summed distance
+    from the row's centre, so tracks fed at the centre load both legs alike.
+    """
+    half = "".join("ABBA"[k % 4] for k in range(segments))
     return half + half[::-1]
 
 
@@ -47,6 +49,8 @@ class Params:
     resistance: float = 200.0   # ohm per leg
     width: float = 2.4          # um per segment
     segments: int = 4           # per leg, in parallel
+    track: float = 0.6          # um, Metal3 tracks at both ends
+    stub: float = 0.5           # um, Metal2 from each segment end up to its track
     ring: rings.RingSizes = rings.RingSizes()
     kit: str = kit.KIT
 
@@ -57,6 +61,10 @@ class Params:
         if abs(self.width / GRID_UM - round(self.width / GRID_UM)) > 1e-6:
             raise params.ParameterError("width", f"{self.width} um is off the 10 nm grid, where the rppd PCell draws no contacts")
         params.even("segments", self.segments)
+        params.length("track", self.track, 0.6)
+        params.length("stub", self.stub, 0.5)
+        if self.stub > self.width:
+            raise params.ParameterError("stub", f"{self.stub} um is wider than the {self.width} um segment")
         length = self.length
         if length < 0.5:
             raise params.ParameterError("segments", f"{self.segments} segments of {self.width} um give {length:.3f} um, "
@@ -81,10 +89,11 @@ class LoadPair:
         self.pitch = self.outline.width() + GAP
         self.pattern = "D" + interleaved(p.segments) + "D"
         self.x_left = -len(self.pattern) * self.pitch // 2
+        track = nm(p.track)
         top = self.top_pad.top + TRACK_OFFSET
         bottom = self.bottom_pad.bottom - TRACK_OFFSET
-        self.tracks = {"a1": (top, top + TRACK), "b1": (top + TRACK + TRACK_GAP, top + 2 * TRACK + TRACK_GAP),
-                       "a2": (bottom - TRACK, bottom), "b2": (bottom - 2 * TRACK - TRACK_GAP, bottom - TRACK - TRACK_GAP)}
+        self.tracks = {"a1": (top, top + track), "b1": (top + track + TRACK_GAP, top + 2 * track + TRACK_GAP),
+                       "a2": (bottom - track, bottom), "b2": (bottom - 2 * track - TRACK_GAP, bottom - track - TRACK_GAP)}
 
     def slot_x(self, column):
         """x of the segment body's left edge."""
@@ -113,12 +122,13 @@ class LoadPair:
                     slot.box(kit.METAL1, min(pad.left, reach), pad.bottom, max(pad.right, reach), pad.top)
                 continue
             leg = role.lower()
+            half = nm(self.p.stub) // 2
             for pad, net in ((self.top_pad, f"{leg}1"), (self.bottom_pad, f"{leg}2")):
                 low, high = self.tracks[net]
                 centre = (pad.left + pad.right) // 2
-                slot.via(1, 2, centre - STUB, pad.bottom, centre + STUB, pad.top)
-                slot.box(kit.METAL2, centre - STUB, min(pad.bottom, low), centre + STUB, max(pad.top, high))
-                slot.via(2, 3, centre - STUB, low, centre + STUB, high)
+                slot.via(1, 2, centre - half, pad.bottom, centre + half, pad.top)
+                slot.box(kit.METAL2, centre - half, min(pad.bottom, low), centre + half, max(pad.top, high))
+                slot.via(2, 3, centre - half, low, centre + half, high)
         rings.label(canvas, rings.draw(canvas, ring, self.p.ring))
         group = db.Box(ends[0] - GAP // 2, self.outline.bottom, ends[1] + GAP // 2, self.outline.top)
         canvas.box(kit.MATCHED_GROUP, group.left, group.bottom, group.right, group.top)
