@@ -9,12 +9,13 @@ SIGNOFF ?= signoff
 export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export PYTHONPYCACHEPREFIX = $(CURDIR)/build/pycache
 
-GDS      = build/gds
-SOURCES  = $(shell find aloft_cells -name '*.py')
-CELLS    = $(shell $(PYTHON) -c 'from aloft_cells.library import CELLS; print(*CELLS)')
-MATCHED  = $(shell $(PYTHON) -c 'from aloft_cells.library import MATCHED; print(*MATCHED)')
+GDS         = build/gds
+KIT_NETLIST = build/lvs-kit/vga_driver.spice
+SOURCES     = $(shell find aloft_cells -name '*.py')
+CELLS       = $(shell $(PYTHON) -c 'from aloft_cells.library import CELLS; print(*CELLS)')
+MATCHED     = $(shell $(PYTHON) -c 'from aloft_cells.library import MATCHED; print(*MATCHED)')
 
-.PHONY: layout driver-cells driver-layout netlists schematics test check-rings lvs-kit signoff characterise ft-study budgets trials \
+.PHONY: layout driver-cells driver-layout netlists schematics kit-netlist test check-rings lvs-kit signoff characterise ft-study budgets trials \
         trials-extracted coupling mc clean
 
 # ------------------------------------------------------------------
@@ -51,6 +52,12 @@ netlists: layout
 schematics:
 	$(PYTHON) -m aloft_cells.driver.schematic
 
+# the driver with its primitives' dummies and tap areas, for the kit's deck only
+kit-netlist: $(KIT_NETLIST)
+
+$(KIT_NETLIST): $(SOURCES)
+	$(PYTHON) -m aloft_cells.driver.kit_netlist --output $@
+
 # ------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------
@@ -61,8 +68,8 @@ test:
 check-rings: layout
 	$(PYTHON) -m aloft_cells.rules.ring_and_dummy $(MATCHED:%=$(GDS)/%.gds) $(GDS)/vga_driver.gds
 
-lvs-kit: layout
-	$(PYTHON) -m aloft_cells.lvs_kit $(CELLS) vga_driver
+lvs-kit: layout kit-netlist
+	$(PYTHON) -m aloft_cells.lvs_kit $(CELLS) vga_driver --cell-schematic vga_driver=$(KIT_NETLIST)
 
 signoff: layout
 	$(SIGNOFF) run signoff/primitives.toml

@@ -4,6 +4,7 @@
 # klayout -zz -r aloft_cells/build.py -rd library=FOLDER
 # klayout -zz -r aloft_cells/build.py -rd jobs=JSON
 # klayout -zz -r aloft_cells/build.py -rd driver=GDS
+# klayout -zz -r aloft_cells/build.py -rd kit_netlist=SPICE
 # JSON holds a list of {"cell", "out", "params", "name"}.
 
 import json
@@ -48,6 +49,15 @@ if "driver" in globals():
         driver_layout.build(globals()["driver"])
         print(f"wrote {globals()['driver']}")
     except (ParameterError, KitError, KeyError, ValueError) as error:
+        print(f"error: vga_driver: {error}", file=sys.stderr)
+        sys.exit(1)
+    sys.exit(0)
+if "kit_netlist" in globals():
+    from aloft_cells.driver import kit_netlist as kit_writer  # noqa: E402
+    try:
+        kit_writer.write(globals()["kit_netlist"])
+        print(f"wrote {globals()['kit_netlist']}")
+    except (kit_writer.NetlistError, ParameterError, KitError) as error:
         print(f"error: vga_driver: {error}", file=sys.stderr)
         sys.exit(1)
     sys.exit(0)

@@ -98,13 +98,24 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--gds", default="build/gds/{cell}.gds")
     parser.add_argument("--schematic", default="schematics/{cell}.spice")
+    parser.add_argument("--cell-schematic", action="append", default=[], metavar="CELL=PATH",
+                        help="the schematic of one cell, in place of --schematic")
     parser.add_argument("--folder", default="build/lvs-kit/{cell}")
     parser.add_argument("--pending", default="signoff/pending")
     args = parser.parse_args(argv)
+    chosen = {}
+    for entry in args.cell_schematic:
+        cell, equals, path = entry.partition("=")
+        if not (cell and equals and path):
+            parser.error(f"--cell-schematic {entry!r} is not CELL=PATH")
+        if cell not in args.cells:
+            parser.error(f"--cell-schematic names {cell}, which is not among the cells run")
+        chosen[cell] = path
     failed = False
     for cell in args.cells:
+        schematic = chosen.get(cell, args.schematic.format(cell=cell))
         try:
-            matched, lines = run(cell, args.gds.format(cell=cell), args.schematic.format(cell=cell), args.folder.format(cell=cell))
+            matched, lines = run(cell, args.gds.format(cell=cell), schematic, args.folder.format(cell=cell))
             reason = None if matched else listed(args.pending, cell)
         except LvsError as error:
             print(f"ERROR {cell}: {error}")

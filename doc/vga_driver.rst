@@ -811,9 +811,16 @@ sit at opposite ends of those primitives.
 DRC (the kit's deck) and LVS (Magic and netgen) pass under ``signoff run
 signoff/driver.toml``. The ring and dummy rule judges each primitive placed
 in the driver in its own frame and passes. The kit's KLayout LVS deck
-(``make lvs-kit``) compares the driver hierarchically and fails on the tap
-devices and dummies, which the driver's schematic leaves out of its
-primitives; it is listed as ``todo:lvs-kit:vga_driver``.
+(``make lvs-kit``) compares the driver hierarchically and extracts the tap
+devices and dummies that the driver's schematic leaves out of its
+primitives, so it reads ``build/lvs-kit/vga_driver.spice`` instead, which
+``python -m aloft_cells.driver.kit_netlist`` (``make kit-netlist``) writes
+from the same size table: the schematic with each primitive's dummies as its
+generator draws them, and its ``ptap1`` and ``ntap1`` with the area and
+perimeter of the rings and rails its generator plans. The top cell draws no
+substrate tie, and the deck extracts the substrate of each cell apart, so
+that netlist puts the output load's body on a net of its own. The deck
+matches the driver against it, in about 13 s.
 
 The project's own layout checks run as benches of ``signoff/driver.toml`` and
 are listed below with their figures on the committed layout.

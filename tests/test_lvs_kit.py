@@ -53,6 +53,23 @@ def test_pending_rows_are_read_by_exact_cell(tmp_path):
         lvs_kit.listed(tmp_path / "absent", "guard_ring")
 
 
+def test_a_cell_schematic_takes_the_place_of_the_pattern(built, tmp_path):
+    folder = tmp_path / "case"
+    folder.mkdir()
+    shutil.copy(built["guard_ring"], folder / "guard_ring.gds")
+    arguments = ["guard_ring", "--gds", str(folder / "{cell}.gds"), "--folder", str(tmp_path / "run"),
+                 "--schematic", str(CASES / "lvs_kit" / "{cell}_wrong_area.spice"), "--pending", str(CASES / "lvs_kit" / "pending")]
+    assert lvs_kit.main(arguments + ["--cell-schematic", f"guard_ring={ROOT / 'schematics' / 'guard_ring.spice'}"]) == 0
+    assert lvs_kit.main(arguments + ["--cell-schematic", f"guard_ring={tmp_path / 'absent.spice'}"]) == 1
+
+
+@pytest.mark.parametrize("entry", ["guard_ring", "guard_ring=", "=schematics/guard_ring.spice",
+                                   "hbt_pair_abba=schematics/hbt_pair_abba.spice"])
+def test_a_malformed_cell_schematic_is_refused(entry):
+    with pytest.raises(SystemExit):
+        lvs_kit.main(["guard_ring", "--cell-schematic", entry])
+
+
 def test_command_line_fails_on_an_unlisted_difference(built, tmp_path):
     folder = tmp_path / "case"
     folder.mkdir()

@@ -104,7 +104,7 @@ def dividers(above, below):
             "rppd_load_pair_divider" for k in range(count)]
 
 
-def top(s: Sizes):
+def top(s: Sizes, load_body="vss"):
     _, load_length = segment(s.output_load, 1, s.output_load_width)
     return [
         f".subckt vga_driver {' '.join(PORTS)}",
@@ -118,7 +118,7 @@ def top(s: Sizes):
         "xre2    e2p  mid  e2n  mid  vss  vdd  rppd_load_pair_re2",
         "xce     e2p  e2n  mid  vss  vdd  cmim_array_emitter",
         "xrc2    vdd  outp vdd  outn vss  vdd  rppd_load_pair_rc2",
-        f"Rload   outp outn vss  rppd w={microns(s.output_load_width)} l={microns(load_length)} b=0",
+        f"Rload   outp outn {load_body:<4s} rppd w={microns(s.output_load_width)} l={microns(load_length)} b=0",
         "* tails and the interface bias from one mirror bank",
         "xbank   iref t1   mid  ti   vss  vdd  hvnmos_mirror_bank_driver",
         "* gain-control interface: the gates sit on equal dividers from vdd, A's to",
@@ -132,8 +132,9 @@ def top(s: Sizes):
     ]
 
 
-def text(s: Sizes = SIZES):
-    blocks = [
+def primitives(s: Sizes = SIZES):
+    """The subcircuit of every primitive, in the order the schematic gives them."""
+    return [
         pair("hbt_pair_abba_input", s.input_pair.units, s.input_pair.nx),
         resistors("rppd_load_pair_re1", s.degeneration1),
         quad("hbt_steering_quad_driver", s.quad_nx),
@@ -147,8 +148,11 @@ def text(s: Sizes = SIZES):
         resistors("rppd_load_pair_rs", s.control_offset),
         resistors("rppd_load_pair_rl", s.control_load),
         resistors("rppd_load_pair_divider", s.divider),
-        top(s),
     ]
+
+
+def text(s: Sizes = SIZES):
+    blocks = primitives(s) + [top(s)]
     header = ["* " + "-" * 66,
               "* vga_driver.spice     variable-gain driver, primitives and top cell",
               "* " + "-" * 66,

@@ -88,7 +88,7 @@ class Unit:
 
     def draw_row(self, row, roles, column_x, wire):
         """Units along a row with a dummy at each end; wire(slot, role) draws every unit that is no dummy."""
-        for column, role in enumerate("D" + roles + "D"):
+        for column, role in enumerate(padded(roles)):
             slot = row.moved(db.Trans(column_x(column), 0))
             slot.place(self.cell, db.Trans())
             self.draw_strap(slot)
@@ -109,9 +109,24 @@ class Unit:
         slot.via(1, 2, left, RAIL[0], right, SOURCE_STRAP[1], endcap="y")
 
 
+def padded(roles):
+    """A row's roles with the dummy at each end."""
+    return "D" + roles + "D"
+
+
+def dummy_count(rows):
+    """Dummies in rows of roles, the end dummies included."""
+    return sum(padded(roles).count("D") for roles in rows)
+
+
+def rail_box(ring):
+    """The ptap rail of a row in its ring, in the row's frame."""
+    return db.Box(ring.left + RAIL_INSET, RAIL[0], ring.right - RAIL_INSET, RAIL[1])
+
+
 def draw_rail(row, ring):
     """ptap rail under a row, its Metal1 run into the p+ ring at both ends."""
-    rail = db.Box(ring.left + RAIL_INSET, RAIL[0], ring.right - RAIL_INSET, RAIL[1])
+    rail = rail_box(ring)
     row.place(pcells.ptap(row.layout, rail.width(), rail.height()), db.Trans(rail.left, rail.bottom))
     row.box(kit.METAL1, ring.left - 10, rail.bottom, ring.right + 10, rail.top)
 

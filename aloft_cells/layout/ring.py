@@ -47,6 +47,19 @@ def boxes(inner, sizes):
     return RingBoxes(inner, p_outer, n_inner, n_outer, n_outer.enlarged(WELL_OVER_TAP, WELL_OVER_TAP))
 
 
+def taps(found, rails=()):
+    """{model: (area um2, perimeter um)} of the p+ ring and the rails inside it, and of the n+ ring.
+
+    The rails count with the p+ ring, because the kit's LVS deck joins the
+    parallel ptap1 between vss and the substrate into one device.
+    """
+    p_area = found.p_outer.area() - found.p_inner.area() + sum(rail.area() for rail in rails)
+    p_perimeter = found.p_outer.perimeter() + found.p_inner.perimeter() + sum(rail.perimeter() for rail in rails)
+    n_area = found.n_outer.area() - found.n_inner.area()
+    n_perimeter = found.n_outer.perimeter() + found.n_inner.perimeter()
+    return {"ptap1": (p_area / 1e6, p_perimeter / 1e3), "ntap1": (n_area / 1e6, n_perimeter / 1e3)}
+
+
 def _strips(inner, outer, gap):
     """Four strips of a ring: full-width bottom and top, sides between them.
 

@@ -87,6 +87,11 @@ class Array:
         left = self.trunk(1)[0] - RING_CLEARANCE
         return db.Box(left, self.plane.bottom - RING_CLEARANCE, -left, self.plane.top + RING_CLEARANCE)
 
+    @property
+    def dummies(self):
+        """The ring of units around the two groups."""
+        return self.across * self.down - self.p.rows * self.p.columns
+
     # ------------------------------------------------------------------
     # Drawing
     # ------------------------------------------------------------------

@@ -123,6 +123,11 @@ class Pair:
         outer = self.trunk(1, "b")[0] - RING_CLEARANCE
         return db.Box(outer, -self.y_edge - EDGE_CLEARANCE, -outer, self.y_edge + EDGE_CLEARANCE)
 
+    @property
+    def dummies(self):
+        """One shorted unit at each end of every row."""
+        return 2 * len(self.rows)
+
     # ------------------------------------------------------------------
     # Drawing
     # ------------------------------------------------------------------

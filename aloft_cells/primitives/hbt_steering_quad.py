@@ -81,6 +81,10 @@ class Quad:
                       self.trunk("bd")[1] + RING_CLEARANCE, self.y_top + RING_CLEARANCE)
 
     @property
+    def dummies(self):
+        return ROW.count("dummy")
+
+    @property
     def group(self):
         """The four devices up to the ring; its two halves are the translated cores."""
         w = self.unit.width

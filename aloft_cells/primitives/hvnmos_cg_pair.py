@@ -10,7 +10,7 @@ from .. import kit, params
 from ..layout import ring as rings
 from ..layout import trunks
 from ..layout.draw import Canvas, turned_halves
-from ..layout.hvnmos import PITCH_X, RAIL, Unit, draw_oxide, draw_rail
+from ..layout.hvnmos import PITCH_X, RAIL, Unit, draw_oxide, draw_rail, dummy_count, rail_box
 from ..layout.patterns import pair_rows, squarest_rows
 
 PORTS = ("da", "db", "sa", "sb", "ga", "gb", "vss", "vdd")
@@ -89,6 +89,15 @@ class CommonGatePair:
     def inner_box(self):
         outer = self.trunk("g", "a")[0] - RING_CLEARANCE
         return db.Box(outer, -self.y_top - RING_CLEARANCE, -outer, self.y_top + RING_CLEARANCE)
+
+    @property
+    def dummies(self):
+        return dummy_count(self.rows)
+
+    @property
+    def rails(self):
+        """One ptap rail under every row; the turned half draws its own."""
+        return [rail_box(self.inner_box)] * len(self.rows)
 
     # ------------------------------------------------------------------
     # Drawing

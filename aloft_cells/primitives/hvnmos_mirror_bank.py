@@ -56,10 +56,14 @@ def arrangement(ratios, rows, columns):
     return patterns.about_centre(list(zip(LETTERS, ratios)), rows, columns)
 
 
+def array(layout, p: Params):
+    rows, columns = p.grid()
+    outputs = {letter: f"out{number}" for number, letter in enumerate(LETTERS[: len(p.ratios)], 1)}
+    return MirrorArray(layout, p, arrangement(p.ratios, rows, columns), outputs)
+
+
 def build(layout, p: Params, name="hvnmos_mirror_bank"):
     p.check()
     top = layout.create_cell(name)
-    rows, columns = p.grid()
-    outputs = {letter: f"out{number}" for number, letter in enumerate(LETTERS[: len(p.ratios)], 1)}
-    MirrorArray(layout, p, arrangement(p.ratios, rows, columns), outputs).draw(top)
+    array(layout, p).draw(top)
     return top

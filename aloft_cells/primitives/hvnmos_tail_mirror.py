@@ -11,7 +11,7 @@ from .. import kit, params
 from ..layout import patterns
 from ..layout import ring as rings
 from ..layout import trunks
-from ..layout.hvnmos import PITCH_X, RAIL, Unit, draw_oxide, draw_rail
+from ..layout.hvnmos import PITCH_X, RAIL, Unit, draw_oxide, draw_rail, dummy_count, rail_box
 from ..layout.draw import Canvas, nm
 
 PORTS = ("ref", "out", "vss", "vdd")
@@ -116,6 +116,14 @@ class MirrorArray:
         left = self.trunk(self.nets[-1])[0] - RING_CLEARANCE
         right = RING_CLEARANCE - trunks.span(self.x_left, 1)[0]
         return db.Box(left, -self.y_top - RING_CLEARANCE, right, self.y_top + RING_CLEARANCE)
+
+    @property
+    def dummies(self):
+        return dummy_count(self.rows)
+
+    @property
+    def rails(self):
+        return [rail_box(self.inner_box)] * len(self.rows)
 
     # ------------------------------------------------------------------
     # Drawing

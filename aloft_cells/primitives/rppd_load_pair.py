@@ -95,6 +95,10 @@ class LoadPair:
         left = self.x_left - LABEL_REACH - RING_CLEARANCE
         return db.Box(left, self.tracks["b2"][0] - RING_CLEARANCE, -left, self.tracks["b1"][1] + RING_CLEARANCE)
 
+    @property
+    def dummies(self):
+        return self.pattern.count("D")
+
     def draw(self, top):
         canvas = Canvas(top)
         ring = self.inner_box

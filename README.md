@@ -34,7 +34,7 @@ The project needs the tools below on `PATH`, and the IHP SG13G2 kit under `$PDK_
 
 Sign-off is the `signoff` command, which runs the kit's DRC deck, matches every layout to its schematic, extracts parasitics and re-simulates the benches over corners. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is still listed in `signoff/pending`.
 
-Because `signoff` matches layouts with Magic and Netgen, `make lvs-kit` also runs the kit's own KLayout LVS deck (`run_lvs.py`) on every cell. The schematics use the kit's CDL forms (`Q ... npn13G2`, `R ... ptap1`) so that both tools read the same file.
+Because `signoff` matches layouts with Magic and Netgen, `make lvs-kit` also runs the kit's own KLayout LVS deck (`run_lvs.py`) on every cell. The schematics use the kit's CDL forms (`Q ... npn13G2`, `R ... ptap1`) so that both tools read the same file. The driver is the exception: its schematic leaves out the dummies and the tap figures that only the kit's deck extracts, so the deck reads the netlist of `make kit-netlist` for it.
 
 ## 3. Set-up and use
 
@@ -58,7 +58,8 @@ The Makefile targets are listed below.
 | `make netlists` | extracts every cell of `signoff/primitives.toml`, `signoff/driver_cells.toml` and `signoff/driver.toml` (the driver with R+C) with `signoff extract` into `build/extracted/` |
 | `make test` | runs pytest |
 | `make check-rings` | the guard-ring and end-dummy rule on every cell with a matched group, and on every primitive placed in the driver, each in its own frame |
-| `make lvs-kit` | the kit's KLayout LVS deck on every cell and on the driver |
+| `make kit-netlist` | writes `build/lvs-kit/vga_driver.spice`, the driver's schematic with each primitive's dummies and its `ptap1` and `ntap1` area and perimeter from its generator's plan, for the kit's deck only |
+| `make lvs-kit` | the kit's KLayout LVS deck on every cell, and on the driver against the netlist of `make kit-netlist` |
 | `make signoff` | `signoff run` on `signoff/primitives.toml`, `signoff/driver_cells.toml`, `signoff/driver.toml` (every row on the C-extracted layout) and `signoff/driver_rc.toml` (the rows that wire resistance moves, on the R+C-extracted layout) |
 | `make characterise` | unit data of the kit devices into `aloft_cells/analysis/unit_data.json` (about 3 min, outside CI) |
 | `make ft-study` | fT of `npn13G2` by hand against the simulated \|h21\| (extrapolated and crossing), for `doc/ft_study.rst` (under a minute, outside CI) |
