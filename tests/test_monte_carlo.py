@@ -49,3 +49,15 @@ def test_too_few_samples_fail():
 def test_every_row_names_a_known_config():
     assert {row.config for row in mc.ROWS} == {"driver", "primitives"}
     assert {row.corner for row in mc.ROWS if row.bench == "offset"} == {"tt", "slow_hot"}
+
+
+def test_table_puts_the_schematic_beside_the_layout():
+    rows = {row.name: row for row in mc.ROWS}
+    text = mc.table([(rows["offset"], (0.1, 0.5, -1.2, 1.4), (0.2, 0.6, -0.9, 1.4), (0.0, 0.49, -1.4, 1.5)),
+                     (rows["mirror_ratio"], (4.97, 0.06, 4.8, 5.1), (4.96, 0.07, 4.8, 5.0), None)])
+    assert "0.1, 0.5, -1.2 to 1.4" in text and "0, 0.49, -1.4 to 1.5" in text
+    assert text.count("     - —") == 1
+
+
+def test_only_driver_rows_have_a_schematic_run():
+    assert {row.config for row in mc.ROWS if row.schematic} == {"driver"}

@@ -40,6 +40,14 @@ def test_interleaving_is_common_centroid(segments):
     assert pattern_centroid(pattern, "A") == pattern_centroid(pattern, "B")
 
 
+@pytest.mark.parametrize("segments", [4, 8])
+def test_interleaving_balances_the_distance_from_the_centre(segments):
+    pattern = interleaved(segments)
+    middle = (len(pattern) - 1) / 2
+    reach = {leg: sum(abs(k - middle) for k, letter in enumerate(pattern) if letter == leg) for leg in "AB"}
+    assert reach["A"] == reach["B"]
+
+
 def test_default_legs_give_200_ohm_on_60_um2():
     p = make_params("rppd_load_pair", {})
     assert p.length == pytest.approx(7.115)
@@ -55,6 +63,10 @@ def test_default_legs_give_200_ohm_on_60_um2():
     ("rppd_load_pair", {"resistance": 20, "segments": 2, "width": 0.5}, "segments"),
     ("rppd_load_pair", {"resistance": 0.5}, "resistance"),
     ("rppd_load_pair", {"kit": "nokit"}, "kit"),
+    ("rppd_load_pair", {"track": 0.55}, "track"),
+    ("rppd_load_pair", {"stub": 0.45}, "stub"),
+    ("rppd_load_pair", {"stub": 2.45}, "stub"),
+    ("rppd_load_pair", {"tall_via1": "yes"}, "tall_via1"),
     ("cmim_array", {"rows": 3}, "rows"),
     ("cmim_array", {"columns": 5}, "columns"),
     ("cmim_array", {"groups": 3}, "groups"),

@@ -23,7 +23,7 @@ SIGNAL_PATH = ("xin", "xre1", "xquad", "xrc1", "xstage2", "xre2", "xce", "xrc2")
 
 def resistors(size):
     return {"resistance": size.resistance, "width": size.width, "segments": size.segments,
-            "track": size.track, "stub": size.stub}
+            "track": size.track, "stub": size.stub, "tall_via1": size.tall_via1}
 
 
 def cells(s: Sizes = SIZES):

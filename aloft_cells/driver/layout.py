@@ -396,9 +396,19 @@ class Top:
     def emitters2(self):
         """e2p and e2n: out of stage 2's ends, down or up a Metal4 column beside RE2 onto its tracks, and to the capacitor array."""
         column = (96.5, 100.5)
+        runs = {}
+        for net, track, sign in (("e2p", "a1", 1), ("e2n", "b1", -1)):
+            _, (tx1, ty1, tx2, ty2) = self.port("xre2", track)
+            reach = {name: self.port("xre2", name)[1][2] + 0.6 - column[0] for name in ("a1", "b1")}
+            height = 9.75 * reach[track] / min(reach.values())
+            runs[net] = (ty2 - height, ty2) if sign > 0 else (ty1, ty1 + height)
         for net, port, track, cap, sign in (("e2p", "e1", "a1", "t1", 1), ("e2n", "e2", "b1", "t2", -1)):
             x1, y1, x2, y2 = self.extend("xstage2", port, "right", column[1] + 0.5, net)
-            self.stack(2, 4, column[0], y1, column[1] + 0.5, y2, net, "tail2")
+            # The trunks leave the cell at a 1.5 um pitch, so each emitter trunk
+            # widens away from its collector trunk only once it is out of the ring.
+            exit_box = (column[0], y1, column[1] + 0.5, y2 + 4.0) if sign > 0 else (column[0], y1 - 4.0, column[1] + 0.5, y2)
+            self.box(2, self.placed["xstage2"].box.right / 1000 + 0.2, exit_box[1], exit_box[2], exit_box[3], net)
+            self.stack(2, 4, *exit_box, net, "tail2")
             _, (tx1, ty1, tx2, ty2) = self.port("xre2", track)
             span = (ty2 - 9.75, ty2) if sign > 0 else (ty1, ty1 + 9.75)
             bar = (y1 + y2) / 2
@@ -408,12 +418,18 @@ class Top:
             run = (span[1] - height, span[1]) if sign > 0 else (span[0], span[0] + height)
             self.box(4, column[0], run[0], tx2 + 0.6, run[1], net)
             self.land("xre2", track, 0, 0, net, "tail2", *span)
+            # a Metal4 plate along the rest of the track, short of the other side's run across it
+            other = runs["e2n" if sign > 0 else "e2p"]
+            plate = (other[1] + 0.5, span[0]) if sign > 0 else (span[1], other[0] - 0.5)
+            self.stack(3, 4, tx1, plate[0], tx2, plate[1], net, "tail2", endcap="y")
             rise = (176.0, 182.0) if sign > 0 else (111.5, 117.5)
             self.stack(4, 7, column[0], rise[0], column[1], rise[1], net)
             cx, cy = self.placed["xce"].label(cap)
             level = 190.0 if sign > 0 else 103.5
             middle = (column[0] + column[1]) / 2
-            self.wire(7, [(middle, (rise[0] + rise[1]) / 2), (middle, level), (cx, level), (cx, cy)], 2.0, net)
+            # the drop into the array stays 2 um wide, between the other group's row tracks
+            self.wire(7, [(middle, (rise[0] + rise[1]) / 2), (middle, level), (cx, level)], 4.0, net)
+            self.wire(7, [(cx, level), (cx, cy)], 2.0, net)
             self.router.label(4, net, um(middle), um(bar - sign * 4.0))
 
     def middle(self):
@@ -421,10 +437,10 @@ class Top:
         _, (ax1, _, ax2, _) = self.port("xre2", "a2")
         _, (bx1, _, bx2, _) = self.port("xre2", "b2")
         left, right = min(ax1, bx1) - 0.5, max(ax2, bx2) + 0.5
-        self.box(4, left, 138.0, right, 155.0, "mid")
+        self.box(4, left, 136.5, right, 159.0, "mid")
         for track in ("a2", "b2"):
-            self.land("xre2", track, 0, 0, "mid", "tail2", 138.0, 155.0)
-        self.stack(4, 5, left, 138.0, right, 155.0, "mid")
+            self.land("xre2", track, 0, 0, "mid", "tail2", 136.5, 159.0)
+        self.stack(4, 5, left, 136.5, right, 159.0, "mid")
         _, (px1, py1, px2, py2) = self.port("xce", "bot")
         self.box(5, left, 142.0, px1 + 1.0, 151.0, "mid")
         x1, y1, x2, y2 = self.extend("xbank", "out2", "up", 88.0, "mid")

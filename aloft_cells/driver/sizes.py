@@ -22,6 +22,7 @@ class Resistors:
     segments: int           # per leg, in parallel
     track: float = 0.6      # um, end tracks
     stub: float = 0.5       # um, segment end to track
+    tall_via1: bool = False
 
 
 @dataclasses.dataclass(frozen=True)
@@ -36,16 +37,16 @@ class Sizes:
     # stage 1
     tail1: int = 40                                     # ratio to the reference
     input_pair: Pair = Pair(96, 1, 12)
-    degeneration1: Resistors = Resistors(4.0, 14.0, 4, track=3.0, stub=13.0)
+    degeneration1: Resistors = Resistors(4.0, 14.0, 4, track=3.0, stub=13.0, tall_via1=True)
     quad_nx: int = 4
-    load1: Resistors = Resistors(130.0, 2.6, 4, track=1.2, stub=2.0)
+    load1: Resistors = Resistors(130.0, 2.6, 4)
 
     # stage 2
     tail2: int = 60
     stage2_pair: Pair = Pair(6, 1, 1)
-    degeneration2: Resistors = Resistors(20.0, 4.0, 4, track=2.0, stub=3.4)
+    degeneration2: Resistors = Resistors(20.0, 4.0, 4, track=2.0, stub=3.4, tall_via1=True)
     emitter_capacitors: Capacitors = Capacitors(8.2, 4, 4)
-    load2: Resistors = Resistors(120.0, 3.0, 4, track=1.2, stub=2.4)
+    load2: Resistors = Resistors(120.0, 3.0, 4)
     output_load: float = 100.0                          # ohm, floating, top cell
     output_load_width: float = 8.0
 

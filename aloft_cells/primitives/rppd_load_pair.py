@@ -51,6 +51,7 @@ class Params:
     segments: int = 4           # per leg, in parallel
     track: float = 0.6          # um, Metal3 tracks at both ends
     stub: float = 0.5           # um, Metal2 from each segment end up to its track
+    tall_via1: bool = False     # Via1 under the whole stub, not only on the end pad
     ring: rings.RingSizes = rings.RingSizes()
     kit: str = kit.KIT
 
@@ -63,6 +64,8 @@ class Params:
         params.even("segments", self.segments)
         params.length("track", self.track, 0.6)
         params.length("stub", self.stub, 0.5)
+        if not isinstance(self.tall_via1, bool):
+            raise params.ParameterError("tall_via1", f"{self.tall_via1!r} is not true or false")
         if self.stub > self.width:
             raise params.ParameterError("stub", f"{self.stub} um is wider than the {self.width} um segment")
         length = self.length
@@ -130,8 +133,14 @@ class LoadPair:
             for pad, net in ((self.top_pad, f"{leg}1"), (self.bottom_pad, f"{leg}2")):
                 low, high = self.tracks[net]
                 centre = (pad.left + pad.right) // 2
-                slot.via(1, 2, centre - half, pad.bottom, centre + half, pad.top)
-                slot.box(kit.METAL2, centre - half, min(pad.bottom, low), centre + half, max(pad.top, high))
+                # The end pad holds one row of Via1 cuts.  A tall array runs Metal1
+                # on from the pad to the far edge of the track, for a low-ohm leg
+                # whose contacts would otherwise add a fraction of its value.
+                if self.p.tall_via1:
+                    slot.via(1, 2, centre - half, min(pad.bottom, low), centre + half, max(pad.top, high))
+                else:
+                    slot.via(1, 2, centre - half, pad.bottom, centre + half, pad.top)
+                    slot.box(kit.METAL2, centre - half, min(pad.bottom, low), centre + half, max(pad.top, high))
                 slot.via(2, 3, centre - half, low, centre + half, high)
         rings.label(canvas, rings.draw(canvas, ring, self.p.ring))
         group = db.Box(ends[0] - GAP // 2, self.outline.bottom, ends[1] + GAP // 2, self.outline.top)
