@@ -3,12 +3,13 @@ offset  vga_driver input offset at maximum gain
 * offset.sp     input difference that nulls the differential output
 * ------------------------------------------------------------------
 * The input spans +-60 mV, past the 18 mV of a halved input device, in
-* 1 mV steps; the null is interpolated between two points.  One sweep
-* runs from zero down to -60 mV, back up to zero and on to +60 mV, so a
-* run solves one operating point from the start values, at zero, and
-* every later point from its neighbour.  A sweep that starts at -60 mV,
-* with both stages switched far from the start values, lost its first
-* operating point in one of 300 samples at slow_hot.
+* 2 mV steps, and the null is interpolated between two points (1 mV steps
+* moved it by about 1e-5 mV).  One sweep runs from zero down to -60 mV,
+* back up to zero and on to +60 mV, so only the point at zero is solved
+* from the start values and every later point from its neighbour.  A
+* sweep that starts at -60 mV, with both stages switched far from the
+* start values, lost its first operating point in one of 300 samples at
+* slow_hot.
 
 .param vin = {vdd-1.2}
 .param iref = 100u
@@ -18,7 +19,7 @@ iref  0     iref  dc {iref}
 vc    vctrl 0     dc 1.2
 vcm   cm    0     dc {vin}
 vx    x     0     dc 0
-bdp   dp    0     v = v(x) <= 0.0605 ? -v(x) : v(x) - 0.12
+bdp   dp    0     v = v(x) <= 0.061 ? -v(x) : v(x) - 0.12
 edp   inp   cm    dp 0  0.5
 edn   inn   cm    dp 0 -0.5
 xdut  inp   inn   outp  outn  vctrl iref  vdd   0     vga_driver
@@ -32,16 +33,16 @@ xdut  inp   inn   outp  outn  vctrl iref  vdd   0     vga_driver
 .control
 * x runs 0 to 180 mV: the input is -x up to 60 mV and x - 120 mV after,
 * so the points at x = 0 to 60 and 120 to 180 mV hold both halves
-let half = 60
+let half = 30
 let xs = vector(2 * half + 1)
 let ys = vector(2 * half + 1)
-dc vx 0 180m 1m
+dc vx 0 180m 2m
 let swing = v(outp) - v(outn)
 let k = 0
 while k le half
-  let xs[half - k] = -k * 1m
+  let xs[half - k] = -k * 2m
   let ys[half - k] = swing[k]
-  let xs[half + k] = k * 1m
+  let xs[half + k] = k * 2m
   let ys[half + k] = swing[2 * half + k]
   let k = k + 1
 end
