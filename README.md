@@ -72,6 +72,8 @@ The Makefile targets are listed below.
 | `make coupling` | capacitance to ground, to the partner and to other nets of every signal port of the driver's primitives, and the sum on each internal node of the driver |
 | `python -m aloft_cells.analysis.balance NETLIST` | each internal node of `vga_driver` against its node budget, and the capacitance and wiring-resistance difference of each differential pair (3 % limit, reported only), from the R+C extracted netlist; `benches/balance.py` prints the same as a signoff bench |
 | `python3 benches/layout_checks.py density` and `... paths` | current density of the driver's top-level wiring against the technology LEF at each port's largest DC current plus 10 %, and the resistance of the two sides of each emitter, degeneration, tail and load path (signoff benches of `signoff/driver.toml`) |
+| `python -m aloft_cells.analysis.hbt_wiring` | resistance of the wiring inside the input pair, the quad and stage 2, from each side's units (an equal share of the side's current each) to each port's pin, with the technology LEF's and Magic's sheet and cut values; `--reference driver` takes it to where the driver's wiring lands on the cell instead, and `--reference label` on through that wiring to the net's label, the node on which Magic's R+C netlist hangs the units (under a minute) |
+| `python3 benches/cell_wiring.py` | the ac and offset decks on the R+C netlist with each side's units of those cells tied to their net through that resistance (`--reference label`, LEF values), as a signoff command bench at each corner (about 4 min a corner) |
 | `python -m aloft_cells.analysis.sidewall` | coupling of `a2` to `b2` in the load pair by hand from the drawn metal and Magic's rules of the kit, against the extracted netlist (run by pytest) |
 | `make mc` | every row with samples at 300 seeds, with its 40-seed figure beside it, into `doc/monte_carlo.rst` and two offset histograms (about 20 min, outside CI) |
 | `python -m aloft_cells.analysis.crossings` | the shortest benches of the driver and the primitives at the four corner crossings, into `doc/corner_crossings.rst` (a few minutes, outside CI) |
