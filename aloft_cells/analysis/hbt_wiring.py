@@ -1024,7 +1024,7 @@ def lines(report, reference="pin"):
                        f"{entry.ohm:9.4f} {found['magic'].entries[key].ohm:9.4f} {shared:>9s}")
         for name, value in values.items():
             places = 2 if name.endswith("_mohm") else 4
-            out.append(f"{name:{width}s} = {value:.{places}f}")
+            out.append(f"{name:{width}s} = {round(value, places) + 0.0:.{places}f}")
         out.append("")
     return out[:-1]
 
