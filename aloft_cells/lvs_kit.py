@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 import argparse
+import concurrent.futures
 import os
 import re
 import subprocess
@@ -102,6 +103,7 @@ def main(argv=None):
                         help="the schematic of one cell, in place of --schematic")
     parser.add_argument("--folder", default="build/lvs-kit/{cell}")
     parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--jobs", type=int, default=4, help="decks run at once")
     args = parser.parse_args(argv)
     chosen = {}
     for entry in args.cell_schematic:
@@ -111,23 +113,29 @@ def main(argv=None):
         if cell not in args.cells:
             parser.error(f"--cell-schematic names {cell}, which is not among the cells run")
         chosen[cell] = path
-    failed = False
-    for cell in args.cells:
+    if args.jobs < 1:
+        parser.error(f"--jobs {args.jobs} is not a count of decks")
+
+    def judge(cell):
         schematic = chosen.get(cell, args.schematic.format(cell=cell))
         try:
             matched, lines = run(cell, args.gds.format(cell=cell), schematic, args.folder.format(cell=cell))
             reason = None if matched else listed(args.pending, cell)
         except LvsError as error:
-            print(f"ERROR {cell}: {error}")
-            failed = True
-            continue
+            return f"ERROR {cell}: {error}", True
         if matched:
-            print(f"PASS  {cell}: the kit's deck matches layout and schematic")
-        elif reason is not None:
-            print(f"OPEN  {cell}: listed as pending ({reason}); differs in {'; '.join(lines[:5])}")
-        else:
-            print(f"FAIL  {cell}: differs in {'; '.join(lines[:5]) or 'the circuit'}")
-            failed = True
+            return f"PASS  {cell}: the kit's deck matches layout and schematic", False
+        if reason is not None:
+            return f"OPEN  {cell}: listed as pending ({reason}); differs in {'; '.join(lines[:5])}", False
+        return f"FAIL  {cell}: differs in {'; '.join(lines[:5]) or 'the circuit'}", True
+
+    # each deck is a process of its own, so threads only wait on them
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        verdicts = list(pool.map(judge, args.cells))
+    failed = False
+    for text, bad in verdicts:
+        print(text)
+        failed = failed or bad
     return 1 if failed else 0
 
 

@@ -12,6 +12,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from aloft_cells.analysis import spice  # noqa: E402
+
 TOP = "vga_driver"
 DEVICE = "npn13g2"
 PORTS = ("inp", "inn", "outp", "outn", "vctrl", "iref", "vdd", "0")
@@ -33,42 +37,11 @@ class BenchError(RuntimeError):
 # ------------------------------------------------------------------
 
 def logical_lines(text):
-    """Lines with continuations joined and comments dropped, lower case."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+"):
-            if not lines:
-                raise BenchError(f"continuation with nothing to continue: '{raw.strip()}'")
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-    return [line.lower() for line in lines]
+    return spice.logical_lines(text, BenchError)
 
 
 def subcircuits(text):
-    """{name: (ports, [instance lines])} of every .subckt in the netlist."""
-    found, current = {}, None
-    for line in logical_lines(text):
-        words = line.split()
-        if words[0] == ".subckt":
-            if current is not None:
-                raise BenchError(f".subckt {words[1] if len(words) > 1 else ''} inside .subckt {current}")
-            if len(words) < 2:
-                raise BenchError("a .subckt line without a name")
-            current = words[1]
-            found[current] = ([word for word in words[2:] if "=" not in word], [])
-        elif words[0] == ".ends":
-            if current is None:
-                raise BenchError(".ends without .subckt")
-            current = None
-        elif current is not None:
-            found[current][1].append(line)
-    if current is not None:
-        raise BenchError(f".subckt {current} has no .ends")
-    return found
+    return spice.subcircuits(text, BenchError)
 
 
 def instance(line):

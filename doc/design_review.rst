@@ -14,10 +14,11 @@ degenerated pair with an RC emitter network. The block is assembled only from
 the library's matched primitives, and ``vctrl`` sets the gain through an
 ``sg13_hv_nmos`` interface. No specification limit was eased to close a case.
 
-The driver exists as a schematic (``schematics/vga_driver.spice``); its layout
-is not drawn yet. Every run named below was made on the schematic, and the
-rows of ``signoff/driver.toml`` are held on it as ``ROW/schematic`` items. The
-design and its figures are in ``doc/vga_driver.rst``.
+The driver exists as a schematic (``schematics/vga_driver.spice``) and as a
+layout (``aloft_cells/driver/layout.py``). Sections 1 to 3 name the test or
+run that first held each case, most of them on the schematic; section 4
+names the one that holds it now on the extracted layout. The design and its
+figures are in ``doc/vga_driver.rst``.
 
 1. Failing cases of the first round
 -----------------------------------
@@ -270,3 +271,109 @@ and cases 18, 19 and 21 on the driver's layout (``aloft_cells/driver/layout.py``
        holds every top-level box and via array to the LEF's densities. It
        misses where a trunk of a primitive, 1 µm of Metal2, is carried out of
        its ring (listed in ``signoff/pending``).
+
+4. The cases on the extracted layout
+------------------------------------
+
+Every case of the three rounds that concerns ``vga_driver`` is listed below
+with the test or run that holds it now that the driver is drawn. Unless a
+line says otherwise, a row is judged by ``signoff run signoff/driver.toml``
+on Magic's C extraction of the layout at the three corners (and in 40
+samples where the row has them), and the R+C rows by ``signoff run
+signoff/driver_rc.toml``. The figures are in ``doc/vga_driver.rst``,
+sections 12.5 and 12.7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 48 48
+
+   * - No.
+     - Held on the extracted layout by
+     - State
+   * - 1
+     - ``vce_dc`` and ``vce_transient`` (every ``npn13G2`` of the extracted
+       netlist), ``gain_control`` steering figures
+     - held, 1.227 V and 1.310 V
+   * - 2
+     - ``supply_current`` on the ``dc`` bench; the ``tail_two_to_one`` fault,
+       which rebuilds layout and schematic
+     - held, 11.01 mA
+   * - 3
+     - ``offset`` and ``offset_hot`` in 40 samples; ``make mc`` at 300
+       samples on the extracted layout (``doc/monte_carlo.rst``)
+     - held, −1.80 and −2.57 mV (mean ± 3σ)
+   * - 4
+     - ``bandwidth`` on the C extraction, ``bandwidth_rc`` on the R+C
+       extraction and ``bandwidth_cells`` with the HBT cells' wiring added;
+       the corner crossings on the extracted layout
+       (``doc/corner_crossings.rst``)
+     - held on both extractions (11.93 and 11.64 GHz at ``slow_hot``);
+       ``bandwidth_cells`` listed at 8.13 GHz
+   * - 5
+     - ``gain_range`` and ``gain_range_mismatch``; the crossings
+     - held, 50.8 dB at ``slow_hot``
+   * - 6
+     - the fault list of ``signoff/driver.toml``, every entry built with
+       ``make driver-layout schematics``; the ring faults of
+       ``signoff/primitives.toml``
+     - held, 5 of 5 faults caught
+   * - 7
+     - ``make lvs-kit``, the kit's KLayout deck on every library cell and on
+       the driver against ``build/lvs-kit/vga_driver.spice``
+     - held, 11 of 11 cells match
+   * - 8
+     - stretch row ``output_p1db``
+     - stretch miss, 272 mVpp at ``fast_cold``
+   * - 9
+     - ``offset`` rows in samples with the quad as drawn; the primitive row
+       ``quad_mismatch_hot``
+     - driver held; the primitive row is listed
+   * - 10
+     - fault ``half_emitter_nominal`` (emitters of half of device A opened in
+       the generator and the schematic) against ``offset_nominal``
+     - held; the 40-sample entry is listed (``todo:fault:half_emitter_offset``)
+   * - 11
+     - ``offset_hot`` in 40 samples; ``make mc`` at ``slow_hot``
+     - held, −2.57 mV
+   * - 12
+     - ``supply_current`` with the single ``hvnmos_mirror_bank`` as drawn
+     - held
+   * - 13
+     - ``gain_control`` steering at both ends of ``vctrl``; the crossings
+     - held
+   * - 14
+     - stretch rows ``input_capacitance`` and ``bandwidth_source``
+     - stretch misses, 915 fF and 3.18 GHz at ``slow_hot``
+   * - 15
+     - ``node_wiring`` on the extracted driver (``benches/balance.py``)
+     - listed: ``out`` 1.469, ``e2`` 1.398, ``e1`` 1.200; ``c1`` and ``o1``
+       hold
+   * - 16
+     - the ``pair`` bench of ``signoff/primitives.toml`` on the extracted
+       cell
+     - held
+   * - 17
+     - ``node_wiring`` (``c1`` 175.7 fF against 184 fF), stretch row
+       ``pair_balance``; fault ``tracks_side_by_side``
+     - ``c1`` held; ``pair_balance`` a stretch miss (``inp`` and ``inn``
+       26.8 %, ``bl`` and ``bd`` 20.7 %)
+   * - 18
+     - ``gain_max_rc``, ``bandwidth_rc``, ``peaking_rc`` and
+       ``offset_nominal_rc`` on the R+C extraction; the same four rows with
+       the wiring that Magic leaves without resistance (nets of HBTs only)
+       added from the GDS by ``benches/cell_wiring.py``; ``path_difference``
+       and ``path_total`` on the drawn wiring; fault ``short_via``
+     - R+C rows held; ``bandwidth_cells`` listed at 8.13 GHz
+       (``slow_hot``); ``path_total`` listed
+   * - 19
+     - the ``faults`` check, every entry rebuilding layout and schematic
+     - held, 5 of 5
+   * - 20
+     - ``gain_monotonic`` and ``gain_supply``; fault ``gate_to_ground``
+     - held, 0.19 dB at ``fast_cold``
+   * - 21
+     - ``current_density`` (``benches/layout_checks.py density``)
+     - listed, 3.92 at the primitives' trunk exits
+
+Cases 22 to 26 of the fourth round concern the step attenuator and the
+stacked driver of the next release, which have no schematic or layout yet.

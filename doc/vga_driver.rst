@@ -708,15 +708,17 @@ Fault                      Patch                                  Must fail
 ``shorted_load``           a Metal4 strap with a via array onto   ``lvs``
                            each track across leg A of ``xrc1``
                            (``shorted_load.patch``)
-``short_via``              one Via3 cut left out of the ``e1n``   ``spec:path_difference``
-                           landing on RE1 (``short_via.patch``)
+``short_via``              the Via4 array that lands the ``e1n``  ``spec:path_difference``
+                           drop on RE1's plate drawn over a
+                           quarter of the drop
+                           (``short_via.patch``)
 =========================  =====================================  ========================
 
 The half-emitter patch also had an entry against the 40-sample ``offset``
 row. In a fault copy ``signoff`` runs the samples one after another, about
-28 s each on the extracted layout, so that entry took 19 minutes and is left
-out of CI (``todo:fault:half_emitter_offset``); the nominal entry catches the
-same patch at the three corners.
+28 s each on the first extracted layout in CI, so that entry took
+19 minutes and is left out of CI (``todo:fault:half_emitter_offset``); the
+nominal entry catches the same patch at the three corners.
 
 A first version of the supply-referred gate took the tap one leg below
 ``vdd`` (0.8 ``vdd``); it held the steering at its low end, where the gain
@@ -728,8 +730,11 @@ schematic).
 Every patch was applied to a copy of the project and built: LVS of the copy
 passed for all but ``shorted_load``, whose copy reports leg A of RC1 missing
 and ``o1p`` merged with ``vdd``. In the ``short_via`` copy the ``e1`` paths
-differ by 71.05 mΩ (``benches/layout_checks.py paths``), against 12.57 mΩ
-on the unpatched layout and the 50 mΩ of the row. The half-emitter patch
+differ by 491 mΩ (the path check of ``benches/layout_checks.py paths`` on the
+patched GDS), against 26.1 mΩ on the unpatched layout and the 50 mΩ of the
+row. A single missing cut, as the fault was first written, no longer
+reaches the row once RE1's tracks carry plates with Via3 arrays along
+their whole length. The half-emitter patch
 opens the emitters of the units of device A in the upper half of the
 array, which holds half of them, so LVS stays clean in its copy.
 
@@ -742,9 +747,9 @@ array, which holds half of them, so LVS stays clean in its copy.
 ``aloft_cells/driver/layout.py`` generates every primitive at its driver size
 in one layout, places each as a subcell, and adds only wiring, ties, supply
 rails, pins and the floating 100 Ω load (the kit's ``rppd`` PCell, 8 µm by
-2.81 µm). The outline is 475 µm by 269 µm, 127,775 µm², so the area stretch
-row (20,000 µm²) is missed; the primitives' own boxes and the load take 48,660 µm²
-and the rest is channels, ties and the supply ring.
+2.81 µm). The outline is 475 µm by 273.8 µm, 130,055 µm², so the area
+stretch row (20,000 µm²) is missed; the primitives' own boxes and the load
+take 50,541 µm² and the rest is channels, ties and the supply ring.
 
 .. image:: vga_driver_layout.svg
 
@@ -776,11 +781,37 @@ Stage 2 stands on its end so that its two base trunks face ``o1p`` and
 collectors to stage 2's bases are 125.1 µm and 126.1 µm long and run 6 µm
 apart where they are parallel. The emitter network, the capacitor array and
 RC2 follow stage 2 to the right with their tracks along its length, and the
-bank sits under them, so ``t1`` and ``mid`` cross no signal net. Stage 2 is
-placed beside the input pair's right edge (17 µm away), not on its axis; the
-pair is common-centroid in both axes, which cancels a linear gradient, but a
-heat source this close is a known weakness of the floorplan
-(``todo:layout:stage2_heat`` in ``signoff/pending``).
+bank sits under them, so ``t1`` and ``mid`` cross no signal net.
+
+Stage 2 is placed beside the input pair's right edge, 16.8 µm from the
+nearest unit, not on its vertical axis. No simulation sees a thermal
+gradient, so the ``thermal`` bench (``python -m aloft_cells.analysis.thermal``)
+puts a number on it: every dissipating device of the schematic's operating
+point at maximum gain is a point source on a half-space of silicon
+(ΔT = P / 2πkr, with k at the corner's temperature), placed where the GDS
+draws it, and the mean rise over the pair's A units less that over its B
+units, times the unit's dV\ :sub:`BE`/dT from a short ngspice run, is the
+input offset. The bench's test holds the model against a hand calculation
+of one source and two units. The row ``thermal_offset`` (±100 µV, the
+layout's share of the 0.1 mV target of section 5.5) holds at every corner,
+as listed below from ``signoff run signoff/driver.toml`` on the committed
+layout.
+
+==============  =============  ==================  ======================
+Corner          Offset         Stage 2's share     Same heat, A left of
+                                                   the axis, B right
+==============  =============  ==================  ======================
+``tt``          +0.117 µV      −0.243 µV           78.9 µV
+``slow_hot``    +0.185 µV      −0.326 µV           103.3 µV
+``fast_cold``   +0.088 µV      −0.182 µV           62.3 µV
+==============  =============  ==================  ======================
+
+The pair is common-centroid in both axes (side B is side A turned about the
+pair's centre), so the heat of the bank (19.1 mW at ``tt``), stage 2
+(4.6 mW) and the quad (3.3 mW) reaches both sides alike to within 0.1 mK.
+Moving stage 2 further away would change nothing the rows can see. The
+model leaves out the die edges, the back side and heat spreading in the
+metal.
 
 12.2 Routing
 ~~~~~~~~~~~~
@@ -804,6 +835,35 @@ apart, the farther side's drop is drawn wider to the same number of squares.
 ``inp`` and ``inn`` (150 µm against 279 µm) and ``bl`` and ``bd`` are not
 length-matched, because the pair's and the quad's trunks of the two sides
 sit at opposite ends of those primitives.
+
+The two degeneration pairs are drawn at their driver size with options of
+``rppd_load_pair`` that the library's default leaves off, listed below.
+Each segment of RE1 is 16 Ω, most of it the heads, so a Via1 cut of 9 Ω
+(Magic's value) or a track of a few squares on its way is a large part of
+it. The segments of each leg follow A B B A A B B A, so both legs have the
+same summed distance from the row's centre, where the drops land, as well
+as the same centroid.
+
+=========  =======  ============  ==========  ==============  =========================
+Pair       Leg      Track width   Stub        Via1            Plate on the tracks
+=========  =======  ============  ==========  ==============  =========================
+RE1        4 Ω      3.0 µm        13 µm       up to track     Metal4, whole length
+RE2        20 Ω     2.0 µm        3.4 µm      up to track     Metal4, short of the
+                                                              other side's run
+RC1, RC2   130 Ω,   0.6 µm        0.5 µm      on the pad      none
+           120 Ω
+=========  =======  ============  ==========  ==============  =========================
+
+Both ``e1`` drops come down on Metal5 beside RE1's centre and land through
+Via4 arrays on their tracks' plates, and ``t1`` has one Metal4 plate over
+both bottom tracks. Each of stage 2's two Metal4 emitter tracks carries a
+Metal5 strap with Via4 cuts along its whole length, which leaves over the
+end dummy for the ``e2`` column, so the side's current no longer passes
+the two-cut joint between the track and its trunk; the trunks also widen to
+5 µm once they leave the ring. The ``e2`` wires to the capacitor array run
+4 µm wide on TopMetal2. The inputs run 4 µm wide on Metal3 from the pins to
+the pair's base trunks, doubled on Metal4 east of the ``ti`` column, and the
+``o1`` branches land on stage 2's base trunks through a 4 µm stack.
 
 12.3 Checks
 ~~~~~~~~~~~
@@ -829,8 +889,8 @@ are listed below with their figures on the committed layout.
 Row                    Figure                                         Limit      Layout
 =====================  =============================================  =========  ============
 ``current_density``    worst needed over drawn width or cut count     1.0        3.92
-``path_difference``    worst difference between the sides             50 mΩ      12.57 mΩ
-``path_total``         worst side over its allowance                  1.0        4.34
+``path_difference``    worst difference between the sides             50 mΩ      26.12 mΩ
+``path_total``         worst side over its allowance                  1.0        3.70
 ``node_wiring``        worst node over its budget                     1.0        see 12.4
 ``pair_balance``       worst pair difference (stretch)                3 %        see 12.4
 =====================  =============================================  =========  ============
@@ -853,17 +913,19 @@ figures of each side are listed below.
 ==========  ============  ============  ===============  ==========
 Path        p side (Ω)    n side (Ω)    Difference (mΩ)  Allowance
 ==========  ============  ============  ===============  ==========
-``e1``      4.331         4.343         12.57            1.0 Ω
-``t1``      6.978         6.978         0.01             5.0 Ω
+``e1``      3.699         3.673         26.12            1.0 Ω
+``t1``      6.448         6.448         0.00             5.0 Ω
 ``o1``      2.951         2.951         0.34             1.3 Ω
-``e2``      5.332         5.332         0.02             2.0 Ω
-``mid``     7.376         7.376         0.00             5.0 Ω
+``e2``      1.739         1.751         11.92            2.0 Ω
+``mid``     6.057         6.057         0.00             5.0 Ω
 ==========  ============  ============  ===============  ==========
 
-Every path holds the 50 mΩ between its sides. The totals miss: the ``e1``
-path alone adds 4.3 Ω to RE1's 4 Ω, most of it in the 19-cut Via3 landing
-onto RE1's 0.6 µm track (1.05 Ω), the 8 µm Metal5 strap (1.3 Ω) and the
-Via4 arrays on the emitter pads (0.83 Ω).
+Every path holds the 50 mΩ between its sides. The totals miss. The check
+counts each box over its whole length wherever the route enters and leaves
+it, and each small array on its own, so on the ``e1`` path the 8 µm Metal5
+strap counts 1.30 Ω over its 100 µm and the two-cut Via4 array on one
+emitter pad 0.83 Ω, though 48 such arrays feed the strap side by side. The
+R+C extraction of section 12.5 is the figure that the rows use.
 
 One extracted net's capacitance was compared with a hand sum
 (``python -m aloft_cells.analysis.net_capacitance``, run by pytest). From the
@@ -884,20 +946,29 @@ the budget of section 4.4.
 Node       p side          n side          Budget      State
 =========  ==============  ==============  ==========  ==========================
 ``c1``     175.7 fF        175.7 fF        184 fF      held
-``o1``     40.1 fF         41.2 fF         45 fF       held
-``out``    58.3 fF         60.2 fF         42 fF       over, ratio 1.434
-``e1``     507.5 fF        508.5 fF        495 fF      over, ratio 1.027
-``e2``     140.2 fF        147.3 fF        141 fF      n side over, ratio 1.045
+``o1``     41.6 fF         42.4 fF         45 fF       held
+``out``    58.4 fF         61.7 fF         42 fF       over, ratio 1.469
+``e1``     582.7 fF        593.8 fF        495 fF      over, ratio 1.200
+``e2``     182.5 fF        197.1 fF        141 fF      over, ratio 1.398
 =========  ==============  ==============  ==========  ==========================
 
-``o1``, the node that sets the bandwidth, holds its budget with 3.8 fF to
-spare. The output nets carry 7.13 mA on about 3.9 µm of Metal4 for some
-150 µm from stage 2 to RC2, the load and the pins, which costs about 0.2 GHz
-at ``slow_hot`` (0.010 GHz/fF).
+``o1``, the node that sets the bandwidth, holds its budget with 2.6 fF to
+spare. ``e1`` and ``e2`` went over when RE1's and RE2's tracks were widened
+and plated and their contacts made full width (section 12.7), which the
+gain and peaking rows need on the R+C extraction, and again when stage 2's
+emitter tracks were strapped and the inputs widened under the ``e1`` straps
+(section 12.8); 20 fF on ``e1`` or ``e2``
+moves the bandwidth at ``slow_hot`` by less than 0.1 GHz (section 4.4). The
+output nets carry 7.13 mA on about 3.9 µm of Metal4 from stage 2 to RC2,
+the load and the pins; moving the long run to TopMetal2 did not lower the
+node (section 12.7), so most of it lies at the load and the pins. At
+0.010 GHz/fF the 19 fF over the budget cost about 0.2 GHz at ``slow_hot``.
 
 The capacitance difference between the two nets of each pair is 0.0 % for
-``c1``, 0.3 % for ``e1``, 3.0 % for ``o1``, 3.5 % for ``out``, 6.7 % for
-``e2``, 10.1 % for ``inp`` and ``inn`` and 20.7 % for ``bl`` and ``bd``. The
+``c1``, 2.0 % for ``o1``, 2.7 % for ``e1``, 5.8 % for ``out``, 10.2 % for
+``e2``, 20.7 % for ``bl`` and ``bd`` and 26.8 % for ``inp`` and ``inn``,
+whose 4 µm wires run 150 µm and 279 µm to the pair's base trunks at its two
+ends. The
 pair-balance row is a stretch row until every pair holds 3 %. On the R+C
 extraction its resistance figure is the plain sum of a net's wiring
 resistors, which follows how finely the extraction cuts a net more than the
@@ -910,42 +981,54 @@ are the figures to read.
 Every row of ``signoff/driver.toml`` runs on the layout with Magic's C
 extraction, at the three corners and in the samples. The rows that wire
 resistance moves also run on the R+C extraction in ``signoff/driver_rc.toml``
-at the three corners, without samples. The binding rows are listed below on
-the schematic (section 7), on the C extraction and on the R+C extraction, at
-the worst corner of each, from ``signoff run`` of both configurations on the
-committed layout. The R+C figures of ``gain_range`` and ``supply_current``
-come from a first run of ``driver_rc.toml`` that also held those two rows,
-which were then dropped from it to save CI time because they hold with
-margin.
+(named ``driver-rc``, a variant of the driver) at the three corners, without
+samples. The binding rows are listed below on the schematic (section 7), on
+the C extraction and on the R+C extraction, at the worst corner of each,
+from ``signoff run`` of both configurations on the committed layout.
 
 =====================  ==========  =====================  =====================  =====================
 Row                    Limit       Schematic              C extraction           R+C extraction
 =====================  ==========  =====================  =====================  =====================
-``gain_max``           ≥ 12 dB     15.49 (``slow_hot``)   15.49 (``slow_hot``)   10.16 (``slow_hot``)
-``bandwidth``          ≥ 10 GHz    21.6 (``slow_hot``)    11.92 (``slow_hot``)   16.90 (``slow_hot``)
-``peaking``            ≤ 1 dB      2.53 (``fast_cold``)   0.63 (``fast_cold``)   3.84 (``fast_cold``)
-``gain_range``         ≥ 20 dB     see section 7          50.8 (``slow_hot``)    52.5 (``slow_hot``)
-``offset`` (3σ, 40)    ±3 mV       see section 8          −1.72 (``tt``)         not run
-``offset_nominal``     ±3 mV       0                      0.00                   −3.50 (``fast_cold``)
-``offset_hot``         ±3 mV       see section 8          −2.46 (``slow_hot``)   not run
-``supply_current``     ≤ 12 mA     11.01 (``fast_cold``)  11.01 (``fast_cold``)  11.02 (``fast_cold``)
+``gain_max``           ≥ 12 dB     15.49 (``slow_hot``)   15.49 (``slow_hot``)   16.11 (``slow_hot``)
+``bandwidth``          ≥ 10 GHz    21.6 (``slow_hot``)    11.93 (``slow_hot``)   11.64 (``slow_hot``)
+``peaking``            ≤ 1 dB      2.53 (``fast_cold``)   0.75 (``fast_cold``)   0.82 (``fast_cold``)
+``gain_range``         ≥ 20 dB     see section 7          50.8 (``slow_hot``)    not run
+``offset`` (3σ, 40)    ±3 mV       see section 8          −1.80 (``tt``)         not run
+``offset_nominal``     ±3 mV       0                      0.00                   +0.45 (``slow_hot``)
+``offset_hot``         ±3 mV       see section 8          −2.57 (``slow_hot``)   not run
+``supply_current``     ≤ 12 mA     11.01 (``fast_cold``)  11.01 (``fast_cold``)  not run
 ``vce_dc``             ≤ 1.5 V     see section 7          1.227 (``fast_cold``)  not run
-``vce_transient``      ≤ 1.5 V     see section 7          1.307 (``tt``)         not run
+``vce_transient``      ≤ 1.5 V     see section 7          1.310 (``tt``)         not run
 ``control_current``    ≤ 30 µA     33.3 (``fast_cold``)   33.34 (``fast_cold``)  not run
 =====================  ==========  =====================  =====================  =====================
 
-On the C extraction every binding row but ``control_current`` holds, and the
-bandwidth at ``slow_hot`` (11.92 GHz) meets the design target of 11.5 GHz.
-The R+C extraction shows what the C extraction leaves out: between the input
-pair's emitter node and RE1's resistor ends the wiring holds 8.05 Ω and
-7.04 Ω on the two sides (o1: 7.41 and 6.55 Ω to RC1's ends, e2: 7.76 and
-7.33 Ω), against RE1's 4 Ω. Most of it lies inside the primitives, in RE1's
-0.6 µm Metal3 tracks and its segment contacts, which the drawn top-level
-paths of section 12.3 do not hold. The degeneration about trebles, the gain
-falls to 10.16 dB at ``slow_hot``, the stage-2 emitter zero now peaks, and
-the 1 Ω difference between the sides gives −3.3 to −3.5 mV of offset. These
-rows are listed in ``signoff/pending`` and are the next step's work: wider
-tracks and more contacts in the low-value load pairs, then the sizes.
+On both extractions every binding row but ``control_current`` holds, and the
+bandwidth at ``slow_hot`` meets the design target of 11.5 GHz on both. The
+R+C figures at the three corners are listed below, with the rows that add
+the wiring Magic leaves out.
+
+========================  ==============  ==============  ==============
+Row                       ``tt``          ``slow_hot``    ``fast_cold``
+========================  ==============  ==============  ==============
+``gain_max_rc``           18.09 dB        16.11 dB        19.59 dB
+``bandwidth_rc``          15.96 GHz       11.64 GHz       21.31 GHz
+``peaking_rc``            0.49 dB         0.17 dB         0.82 dB
+``offset_nominal_rc``     +0.42 mV        +0.45 mV        +0.40 mV
+``gain_max_cells``        16.56 dB        14.82 dB        17.78 dB
+``bandwidth_cells``       10.84 GHz       8.13 GHz        13.88 GHz
+``peaking_cells``         0.04 dB         0.00 dB         0.15 dB
+``offset_nominal_cells``  +0.43 mV        +0.46 mV        +0.41 mV
+========================  ==============  ==============  ==============
+
+The ``_cells`` rows are the same decks with the wiring that Magic leaves
+without resistance added (section 12.8); ``bandwidth_cells`` misses at
+``slow_hot`` and is listed in ``signoff/pending``.
+
+The R+C gain lies above the C figure because the load wiring adds to RC1
+and RC2. The +0.40 to +0.45 mV of systematic offset on the R+C extraction is
+over the 0.1 mV that section 5.5 allows the layout, though far inside the
+row. The first drawn layout gave 10.16 dB, 3.84 dB of peaking and −3.50 mV
+on the same rows; section 12.7 lists how they were closed.
 
 12.6 Extraction and run time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -992,3 +1075,122 @@ that the ``gate_to_ground`` fault needs are a bench of their own
 The ``vce`` transient was shortened from 12 ns at 10 ps to 8 ns at 20 ps, with
 both ``vctrl`` steps kept, and ``compression`` from four periods at 5 ps to
 three at 10 ps, with the last two integrated as before.
+
+12.7 Closing the extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The misses of the first drawn layout on the R+C extraction were closed in
+the layout, without a change of size. Each attempt is listed below with the
+R+C figures at the worst corner (gain and bandwidth at ``slow_hot``, peaking
+at ``fast_cold``, offset at its largest) and the node ratios of the same
+run, from ``signoff run signoff/driver_rc.toml`` on the working copy of each
+attempt. Attempt 4 is the layout on which the attempts of section 12.8 build.
+
+===  ==================================================  ========  ========  ========  ========  ========================
+No.  Change                                              Gain      Band-     Peaking   Offset    Node ratio
+                                                         (dB)      width     (dB)      (mV)      (e1, e2, out)
+                                                                   (GHz)
+===  ==================================================  ========  ========  ========  ========  ========================
+0    first layout: 0.6 µm tracks, 0.5 µm stubs on        10.16     16.90     3.84      −3.50     1.03, 1.05, 1.43 (C)
+     every pair, drops landing by RE1's centre
+1    RE1 3 µm tracks and 13 µm stubs with Metal4         15.20     12.21     1.01      +0.39     1.15, 1.17, 1.54
+     plates, RE2 2 µm and 3.4 µm, RC1 and RC2 1.2 µm
+     tracks; legs in A B B A A B B A; default solver
+     in place of KLU, which lost the operating point
+     at ``slow_hot``
+1b   as 1 without RE1's plates                           14.97     12.31     1.01      +0.60     1.12, 1.19, 1.54
+2    stage 2's emitter trunks widened out of the ring,   15.20     12.25     1.00      +0.39     1.15, 1.19, 1.54
+     ``e2`` on TopMetal2 4 µm wide
+3    Via1 under the whole stub in every pair, RE2's      15.36     11.88     0.81      +0.40     1.17, 1.24, 1.59
+     tracks plated, ``mid`` landing lengthened
+4    RC1 and RC2 back to 0.6 µm tracks and pad vias      16.11     11.72     0.79      +0.45     1.17, 1.24, 1.45
+5    the long ``out`` runs on TopMetal2 (not kept)       not run   not run   not run   not run   1.17, 1.24, 1.46
+===  ==================================================  ========  ========  ========  ========  ========================
+
+Zeroing the wiring resistors of one net group at a time in the R+C netlist
+of attempt 1 at ``fast_cold`` (scratch runs of the ``ac`` deck) showed where
+the peaking came from: 0.37 dB of it from the ``e2`` wiring and 0.19 dB from
+``mid``, against 0.02 dB from ``e1``. The resistance between stage 2's
+emitters and RE2's segments raised RE2 by about a tenth, which lowers the
+emitter zero below the pole it was placed against. In the R+C netlist each
+RE2 segment end then held about 3 Ω of contact and Via1 (Magic counts 9 Ω a
+Via1 cut and 15 Ω a poly contact), which the tall Via1 array of attempt 3
+cut.
+
+The node budgets of ``e1`` and ``e2`` were met only by attempt 0, where the
+gain and peaking rows missed. The budget is the extracted primitives as
+first drawn plus 20 fF, and the wider, plated tracks that the rows need add
+about 70 fF to ``e1`` and 34 fF to ``e2``. Attempt 1b kept RE1's tracks bare
+(``e1`` 1.12) and raised the offset to +0.60 mV. These three attempts and
+section 4.4's finding that 20 fF on these nodes moves the bandwidth by less
+than 0.1 GHz are the analysis behind ``node_wiring``, which stays listed
+with its figures. The ``out`` node kept its ratio through attempts 0, 1 and 5
+(1.43, 1.54, 1.46).
+
+12.8 Wiring that the extraction leaves out
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic's R+C extraction gives no resistance to a net that reaches only HBTs:
+every unit of the input pair, the quad and stage 2 hangs on the node of its
+net's label, and the wiring on the way, inside those cells and out to the
+label, has none (``inp`` and ``inn`` carry no wiring resistor at all).
+``signoff`` notes this for the wires to an ``npn13G2``. The ``cell_wiring``
+bench of ``signoff/driver_rc.toml`` stands in for it: ``python -m
+aloft_cells.analysis.hbt_wiring`` meshes each cell's metal from the GDS and
+solves, for each side of each net, the resistance from the units (each
+carrying an equal share of the side's current) on through the driver's
+wiring to the label, with Magic's own sheet and cut values (88 mΩ/sq on
+Metal2 to Metal5, 9 Ω a Via1 to Via4 cut); the bench ties each side's units
+to its net through that resistance and runs the ``ac`` and ``offset`` decks
+again. Its test holds the mesh against a hand figure on a small drawn cell,
+and with every inserted resistor at 1 mΩ the bench gives the plain R+C
+figures within 0.001 dB and 0.0001 mV (``tests/cases/cell_wiring``). The
+technology LEF's values (103 mΩ/sq, 20 Ω a cut) equal Magic's
+high-resistance corner and give lower figures.
+
+The inserted resistances of the committed layout (Magic's values, from the
+bench's log at ``tt``) are listed below.
+
+==========================  ==============  ==============
+Cell and net                p side (Ω)      n side (Ω)
+==========================  ==============  ==============
+``xin`` bases (``inp``)     8.71            9.08
+``xin`` collectors          5.96            6.29
+``xin`` emitters            1.69            1.69
+``xquad`` collectors        10.18           10.20
+``xquad`` emitters          2.17            2.17
+``xquad`` bases (``bl``)    32.54           36.13
+``xquad`` bases (``bd``)    49.18           45.59
+``xstage2`` bases (``o1``)  32.44           32.50
+``xstage2`` collectors      17.82           18.41
+``xstage2`` emitters        3.29            3.30
+==========================  ==============  ==============
+
+The attempts on these rows are listed below, with the figures at ``tt``,
+``slow_hot`` and ``fast_cold``.
+
+===  ==============================================  =====================  =====================
+No.  Change                                          Gain (dB)              Bandwidth (GHz)
+===  ==============================================  =====================  =====================
+A    attempt 4 of section 12.7                       13.53, 12.14, 14.40    6.95, 5.49, 8.56
+B    inputs 4 µm wide on Metal3 (from 1 µm), a       16.56, 14.82, 17.78    10.91, 8.18, 13.99
+     Metal5 strap on each of stage 2's emitter
+     tracks (stage 2's emitters 19.6 to 3.3 Ω)
+C    B with the ``o1`` branches 2 µm wide (from      16.56, 14.83, 17.79    10.77, 8.09, 13.78
+     0.6 µm) and a 4 µm stack onto stage 2's base
+     trunks (bases 35 to 20 Ω, ``o1`` 3 fF more)
+D    B with C's stack and 0.6 µm branches            16.56, 14.82, 17.78    10.84, 8.13, 13.88
+     (committed)
+===  ==============================================  =====================  =====================
+
+Zeroing one group of the inserted resistors at a time in attempt C at
+``slow_hot`` (scratch runs of the bench's ``ac`` deck) gives 9.59 GHz without
+the input wiring, 8.99 GHz without the stage-1 collector wiring, and 7.96 to
+8.23 GHz for every other group, against 8.09 GHz with all of them. About
+4.4 Ω of each input and most of the collector figure lie inside
+``hbt_pair_abba``: its base and collector tracks are 0.6 µm of Metal3 over
+115 µm channels, joined to their 1 µm trunks by two cuts. Widening them
+would add capacitance that the driver-cells wiring rows hold at their limits
+(``input_collectors`` 158 fF, ``input_emitters`` 449 fF); a first try with
+wider emitter stacks alone put four of those rows over by 0.1 to 9 fF and
+was not kept. ``bandwidth_cells`` therefore stays listed at 8.13 GHz.

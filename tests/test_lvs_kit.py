@@ -78,3 +78,22 @@ def test_command_line_fails_on_an_unlisted_difference(built, tmp_path):
     assert lvs_kit.main(arguments + ["--schematic", str(ROOT / "schematics" / "{cell}.spice")]) == 0
     wrong = ["--schematic", str(CASES / "lvs_kit" / "{cell}_wrong_area.spice")]
     assert lvs_kit.main(arguments + wrong + ["--pending", str(CASES / "lvs_kit" / "pending")]) == 1
+
+
+def test_verdicts_print_in_the_order_given_whatever_finishes_first(monkeypatch, capsys):
+    import time
+
+    def fake(cell, gds, schematic, folder):
+        time.sleep(0.2 if cell == "first" else 0.0)
+        return (cell == "first"), ["device x / y"]
+
+    monkeypatch.setattr(lvs_kit, "run", fake)
+    monkeypatch.setattr(lvs_kit, "listed", lambda pending, cell: None)
+    assert lvs_kit.main(["first", "second", "--jobs", "2"]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith("PASS  first") and lines[1].startswith("FAIL  second")
+
+
+def test_no_deck_at_once_is_refused():
+    with pytest.raises(SystemExit):
+        lvs_kit.main(["guard_ring", "--jobs", "0"])

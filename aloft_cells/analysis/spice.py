@@ -136,3 +136,46 @@ def measure(deck, folder, names, name="deck", timeout=TIMEOUT):
     if missing := [key for key in names if key.lower() not in found]:
         raise SimulationError(f"{folder}/{name}.sp printed no {', '.join(missing)}")
     return found
+
+
+# ------------------------------------------------------------------
+# Netlist text
+# ------------------------------------------------------------------
+
+def logical_lines(text, error=SimulationError):
+    """Lines with continuations joined and comments dropped, lower case."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not lines:
+                raise error(f"continuation with nothing to continue: '{raw.strip()}'")
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return [line.lower() for line in lines]
+
+
+def subcircuits(text, error=SimulationError):
+    """{name: (ports, [instance lines])} of every .subckt in the netlist."""
+    found, current = {}, None
+    for line in logical_lines(text, error):
+        words = line.split()
+        if words[0] == ".subckt":
+            if current is not None:
+                raise error(f".subckt {words[1] if len(words) > 1 else ''} inside .subckt {current}")
+            if len(words) < 2:
+                raise error("a .subckt line without a name")
+            current = words[1]
+            found[current] = ([word for word in words[2:] if "=" not in word], [])
+        elif words[0] == ".ends":
+            if current is None:
+                raise error(".ends without .subckt")
+            current = None
+        elif current is not None:
+            found[current][1].append(line)
+    if current is not None:
+        raise error(f".subckt {current} has no .ends")
+    return found

@@ -208,40 +208,11 @@ def clearance(units, sources, k, slope, limit_uv, start, group=STAGE2, alone=Tru
 # ------------------------------------------------------------------
 
 def logical_lines(text):
-    """Lines with continuations joined and comments dropped, lower case."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+"):
-            if not lines:
-                raise ThermalError(f"continuation with nothing to continue: '{raw.strip()}'")
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-    return [line.lower() for line in lines]
+    return spice.logical_lines(text, ThermalError)
 
 
 def subcircuits(text):
-    """{name: (ports, [lines])} of every .subckt."""
-    found, current = {}, None
-    for line in logical_lines(text):
-        words = line.split()
-        if words[0] == ".subckt":
-            if current is not None or len(words) < 2:
-                raise ThermalError(f"unreadable '{line}' inside .subckt {current}")
-            current = words[1]
-            found[current] = ([word for word in words[2:] if "=" not in word], [])
-        elif words[0] == ".ends":
-            if current is None:
-                raise ThermalError(".ends without .subckt")
-            current = None
-        elif current is not None:
-            found[current][1].append(line)
-    if current is not None:
-        raise ThermalError(f".subckt {current} has no .ends")
-    return found
+    return spice.subcircuits(text, ThermalError)
 
 
 def instance(line):

@@ -389,7 +389,10 @@ class Top:
         turn = 71.5
         for net, port in (("o1p", "b1"), ("o1n", "b2")):
             x1, y1, x2, y2 = self.extend("xstage2", port, "left", turn - 1.0, net)
-            self.stack(2, 5, turn - 1.0, y1, turn + 1.0, y2, net)
+            # out of the ring the trunk widens, so the stack up to the branch holds more cuts
+            landing = (turn - 1.0, y1 - 1.5, self.placed["xstage2"].box.left / 1000 - 0.2, y2 + 1.5)
+            self.box(2, *landing, net)
+            self.stack(2, 5, *landing, net)
             qx, rise = branch[net]
             self.wire(5, [(qx, rise), (turn, rise), (turn, (y1 + y2) / 2)], 0.6, net)
 
@@ -402,7 +405,16 @@ class Top:
             reach = {name: self.port("xre2", name)[1][2] + 0.6 - column[0] for name in ("a1", "b1")}
             height = 9.75 * reach[track] / min(reach.values())
             runs[net] = (ty2 - height, ty2) if sign > 0 else (ty1, ty1 + height)
+        straps = self.stage2_emitter_tracks()
         for net, port, track, cap, sign in (("e2p", "e1", "a1", "t1", 1), ("e2n", "e2", "b1", "t2", -1)):
+            # A Metal5 strap on the cell's emitter track, with Via4 all along it,
+            # carries the side's current past the track's two-cut joint to its
+            # trunk and out to the column over the end dummy.
+            ex1, ey1, ex2, ey2 = straps[net]
+            self.stack(4, 5, ex1, ey1, ex2, ey2, net, endcap="y")
+            band = (ey2 - 7.0, ey2 - 1.0) if sign > 0 else (ey1 + 1.0, ey1 + 7.0)
+            self.box(5, ex1, band[0], column[1], band[1], net)
+            self.stack(4, 5, column[0], band[0], column[1], band[1], net)
             x1, y1, x2, y2 = self.extend("xstage2", port, "right", column[1] + 0.5, net)
             # The trunks leave the cell at a 1.5 um pitch, so each emitter trunk
             # widens away from its collector trunk only once it is out of the ring.
@@ -431,6 +443,16 @@ class Top:
             self.wire(7, [(middle, (rise[0] + rise[1]) / 2), (middle, level), (cx, level)], 4.0, net)
             self.wire(7, [(cx, level), (cx, cy)], 2.0, net)
             self.router.label(4, net, um(middle), um(bar - sign * 4.0))
+
+    def stage2_emitter_tracks(self):
+        """{net: (x1, y1, x2, y2)} of stage 2's two Metal4 emitter tracks in top coordinates, e2p's reaching higher."""
+        placed = self.placed["xstage2"]
+        region = db.Region(placed.cell.begin_shapes_rec(self.layout.layer(*kit.METAL4))).merged()
+        tall = sorted((box_um(polygon.bbox().transformed(placed.trans)) for polygon in region.each()
+                       if polygon.bbox().width() > 10 * polygon.bbox().height()), key=lambda box: box[3])
+        if len(tall) != 2:
+            raise ValueError(f"stage 2 shows {len(tall)} emitter tracks, not 2")
+        return {"e2n": tall[0], "e2p": tall[1]}
 
     def middle(self):
         """mid: RE2's two bottom tracks, the capacitor array's common plate and the bank's 1:60 output."""
@@ -724,10 +746,14 @@ class Top:
 
     def inputs(self):
         """inp and inn from the base trunks down into the channel over RE1 and out to the left edge."""
-        for net, port, level in (("inp", "b1", 23.5), ("inn", "b2", 19.75)):
-            x1, y1, x2, y2 = self.extend("xin", port, "down", level - 1.25, net)
-            self.stack(2, 3, x1, level - 1.25, x2, level + 1.25, net, endcap="y")
-            self.wire(3, [((x1 + x2) / 2, level), (EDGE_LEFT + 0.5, level)], 1.0, net)
+        # Each input runs 4 um wide on Metal3, doubled on Metal4 up to the ti
+        # column, because its resistance and the pair's input capacitance set
+        # a pole of their own.
+        for net, port, level in (("inp", "b1", 23.0), ("inn", "b2", 17.0)):
+            x1, y1, x2, y2 = self.extend("xin", port, "down", level - 2.0, net)
+            self.stack(2, 4, x1, level - 2.0, x2, level + 2.0, net, endcap="y")
+            self.box(3, EDGE_LEFT, level - 2.0, x2, level + 2.0, net)
+            self.stack(3, 4, TI_X + 2.0, level - 2.0, x1 - 0.5, level + 2.0, net)
             self.router.pin(3, net, um(EDGE_LEFT), um(level - 0.5), um(EDGE_LEFT + 2.0), um(level + 0.5))
 
     def draw(self):

@@ -17,7 +17,7 @@ The library holds the cells below. Their geometry, ports and signed-off figures 
 | `rppd_load_pair` | two interleaved `rppd` legs of parallel segments, end dummies | built, signed off |
 | `cmim_array` | two common-centroid groups of `cap_cmim` units inside a dummy ring | built, signed off |
 | `hbt_steering_quad` | four single `npn13G2` in one row, L+ D+ L− D−, side n a translate of side p, end dummies, double guard ring | built; `quad_mismatch_hot` misses at `slow_hot` (see `signoff/pending`) |
-| `vga_driver` | two-stage steering driver with its gain-control interface, built from the cells above (`schematics/vga_driver.spice`, `doc/vga_driver.rst`) | schematic and benches built, rows held on the schematic; layout not drawn yet (see `signoff/pending`) |
+| `vga_driver` | two-stage steering driver with its gain-control interface, built from the cells above (`schematics/vga_driver.spice`, `doc/vga_driver.rst`) | schematic, benches and layout built; DRC and LVS clean, rows judged on the extracted layout, open rows in `signoff/pending` |
 
 The datasheet of the primitives is `doc/primitives.rst`, and the mismatch sources of every device are stated in `models/mismatch.md`.
 
@@ -60,7 +60,7 @@ The Makefile targets are listed below.
 | `make check-rings` | the guard-ring and end-dummy rule on every cell with a matched group, and on every primitive placed in the driver, each in its own frame |
 | `make kit-netlist` | writes `build/lvs-kit/vga_driver.spice`, the driver's schematic with each primitive's dummies and its `ptap1` and `ntap1` area and perimeter from its generator's plan, for the kit's deck only |
 | `make lvs-kit` | the kit's KLayout LVS deck on every cell, and on the driver against the netlist of `make kit-netlist` |
-| `make signoff` | `signoff run` on `signoff/primitives.toml`, `signoff/driver_cells.toml`, `signoff/driver.toml` (every row on the C-extracted layout) and `signoff/driver_rc.toml` (the rows that wire resistance moves, on the R+C-extracted layout) |
+| `make signoff` | `signoff run` on `signoff/primitives.toml`, `signoff/driver_cells.toml`, `signoff/driver.toml` (every row on the C-extracted layout) and `signoff/driver_rc.toml` (the rows that wire resistance moves, on the R+C-extracted layout, and again with the HBT cells' own wiring added by `benches/cell_wiring.py`); `driver_cells.toml` and `driver_rc.toml` run under the names `driver-cells` and `driver-rc`, as variants of the driver |
 | `make characterise` | unit data of the kit devices into `aloft_cells/analysis/unit_data.json` (about 3 min, outside CI) |
 | `make ft-study` | fT of `npn13G2` by hand against the simulated \|h21\| (extrapolated and crossing), for `doc/ft_study.rst` (under a minute, outside CI) |
 | `python -m aloft_cells.rules.translation build/gds/hbt_steering_quad.gds` | side n of the steering quad against side p moved, on every layer and net |
