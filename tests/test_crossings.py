@@ -8,6 +8,7 @@ import re
 import pytest
 
 from aloft_cells.analysis import crossings
+from aloft_cells.analysis.spice import sim_fault
 from conftest import CASES
 
 FOLDER = CASES / "crossings"
@@ -70,6 +71,26 @@ def test_a_run_is_read_back_with_its_netlist(tmp_path):
     (tmp_path / f"{run.label}.txt").write_text("printed\n")
     found, text = crossings.gather(run, tmp_path)
     assert ("rc", "gain_max", "slow_cold", 16.1, "dB") in found and text == "printed\n"
+
+
+PRINTED = ("ac slow_cold: gain_db=19.833, peaking_db=1.0699\n"
+           "row gain_max, met: 19.83 dB (at least 12) at slow_cold\n"
+           "row peaking, missed: 1.0699 dB (at most 1) at slow_cold\n")
+
+
+@pytest.mark.parametrize("text, code", [(PRINTED, 1), (PRINTED.replace("missed", "met"), 0)])
+def test_a_missed_limit_is_no_fault(text, code):
+    assert sim_fault(text, code) is None
+
+
+@pytest.mark.parametrize("text, code", [
+    (PRINTED + "row vce_dc, not measured: ngspice: timestep too small\n", 1),
+    ("mirror slow_cold mismatch: 2 of 40 runs failed: ngspice: singular matrix; see run.log\n" + PRINTED, 1),
+    (PRINTED.replace("missed", "met"), 1),
+    (PRINTED, 2),
+])
+def test_a_failed_run_is_a_fault(text, code):
+    assert sim_fault(text, code)
 
 
 def test_a_missing_row_at_one_crossing_fails():

@@ -11,7 +11,7 @@ from pathlib import Path
 from typing import NamedTuple
 
 from ..driver.trials import TrialError, nominal
-from .spice import ROOT
+from .spice import ROOT, sim_fault
 
 COMMAND = "python -m aloft_cells.analysis.crossings"
 CROSSINGS = ("slow_cold", "fast_hot_low", "passive_slow", "passive_fast")
@@ -95,8 +95,9 @@ def simulate(run, work=WORK, jobs=None):
         command += ["-j", str(jobs)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (Path(work) / f"{run.label}.txt").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise CrossingError(f"signoff sim {run.config} on the {run.netlist} netlist exited {done.returncode}; "
+    fault = sim_fault(done.stdout + done.stderr, done.returncode)
+    if fault:
+        raise CrossingError(f"signoff sim {run.config} on the {NETLISTS[run.netlist][0]}: {fault}; "
                             f"see {Path(work).name}/{run.label}.txt")
 
 

@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 from .characterise import mean, sigma
-from .spice import NUMBER, ROOT
+from .spice import NUMBER, ROOT, sim_fault
 
 COMMAND = "python -m aloft_cells.analysis.monte_carlo"
 SAMPLES = 300
@@ -81,8 +81,9 @@ def run(config, benches, samples, out, schematic, jobs=None):
         command += ["-j", str(jobs)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (Path(out).parent / f"{Path(out).name}.txt").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise SampleError(f"signoff sim {config} {' '.join(benches)} exited {done.returncode}; see {Path(out).parent}/{Path(out).name}.txt")
+    fault = sim_fault(done.stdout + done.stderr, done.returncode)
+    if fault:
+        raise SampleError(f"signoff sim {config} {' '.join(benches)}: {fault}; see {Path(out).parent}/{Path(out).name}.txt")
 
 
 def histogram(values, corner, path):

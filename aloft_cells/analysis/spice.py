@@ -130,6 +130,21 @@ def trouble(output):
     return found[0].strip() if found else None
 
 
+def sim_fault(text, code):
+    """Why a signoff sim run failed, from its output and exit code, or None when every run gave its figures."""
+    # signoff sim exits 1 both for a run that failed and for a row that
+    # missed its limit; only the first is a fault here, and it leaves its
+    # row not measured or a group of runs failed.
+    broken = re.search(r"(?m)^(row \S+, not measured: .*|\S+ \S+.*: \d+ of \d+ runs failed: .*)$", text)
+    if broken:
+        return broken[0]
+    if code == 1 and not re.search(r"(?m)^row \S+, missed", text):
+        return "exit 1 with no row missed"
+    if code not in (0, 1):
+        return f"exit {code}"
+    return None
+
+
 def measure(deck, folder, names, name="deck", timeout=TIMEOUT):
     """Run a deck and return the named figures; any missing name is an error."""
     found = figures(run(deck, folder, name, timeout))
