@@ -78,9 +78,9 @@ fix are listed below, most serious first.
        the stage-2 unit count were chosen by these trials.
      - ``ac`` bench at every corner (rows ``gain_max``, ``bandwidth``,
        ``peaking``), ``make trials`` (``doc/driver_trials.rst``) and the
-       crossings on the schematic (``python -m aloft_cells.analysis.crossings``,
-       ``doc/corner_crossings.rst``). The crossings on the extracted layout
-       wait for the layout.
+       crossings on the C- and R+C-extracted layout beside the schematic
+       (``python -m aloft_cells.analysis.crossings``,
+       ``doc/corner_crossings.rst``).
    * - 5
      - A steering swing of 60 mV gives 20.4 dB of gain range at 27 °C but
        17.4 dB at ``slow_hot`` and 14.9 dB at the fast, hot crossing.

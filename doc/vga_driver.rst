@@ -537,13 +537,13 @@ and the wired figures from ``make trials``.
 
 The peaking without wiring comes from the emitter zero, which is sized for
 the loaded node. At the corner crossings (``doc/corner_crossings.rst``) the
-unwired schematic peaks 2.09 dB at ``slow_cold``, 1.10 dB at ``fast_hot_low``
-and 2.95 dB at ``passive_slow``, and the copy with 40 fF of wiring 0.57, 0.05
-and 0.98 dB; every other row holds at every crossing. The 0.98 dB at
-``passive_slow`` leaves 0.02 dB to the row. The extracted layout will carry
-its own wiring, and the row is held on it then; until then the schematic miss
-is listed in ``signoff/pending``. The rows with samples are listed in
-section 8.
+schematic peaks 2.09 dB at ``slow_cold``, 1.10 dB at ``fast_hot_low`` and
+2.95 dB at ``passive_slow``. The C-extracted layout peaks 0.65, 0.03 and
+1.07 dB there, and the R+C extraction 0.73, 0.09 and 1.16 dB, so the layout
+misses the row at ``passive_slow`` alone, by 0.07 dB on C and 0.16 dB on R+C.
+The control current at ``passive_fast`` is 30.03 µA on both netlists against
+30 µA: the rppd section is ``bcs`` there, as at ``fast_cold`` (section 3).
+Every other row holds at every crossing. The rows with samples are listed in section 8.
 
 8. Rows with samples
 --------------------

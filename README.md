@@ -74,7 +74,7 @@ The Makefile targets are listed below.
 | `python3 benches/layout_checks.py density` and `... paths` | current density of the driver's top-level wiring against the technology LEF at each port's largest DC current plus 10 %, and the resistance of the two sides of each emitter, degeneration, tail and load path (signoff benches of `signoff/driver.toml`) |
 | `python -m aloft_cells.analysis.sidewall` | coupling of `a2` to `b2` in the load pair by hand from the drawn metal and Magic's rules of the kit, against the extracted netlist (run by pytest) |
 | `make mc` | every row with samples at 300 seeds, with its 40-seed figure beside it, into `doc/monte_carlo.rst` and two offset histograms (about 20 min, outside CI) |
-| `python -m aloft_cells.analysis.crossings` | the shortest benches of the driver and the primitives at the four corner crossings, into `doc/corner_crossings.rst` (a few minutes, outside CI) |
+| `python -m aloft_cells.analysis.crossings --jobs 3` | the driver's benches at the four corner crossings on its C-extracted layout and its schematic, its `ac` bench on the R+C extraction, and the primitives' `mirror` and `pair` benches, into `doc/corner_crossings.rst` (about 15 min, outside CI; `--reuse` reads the last runs again) |
 | `python -m aloft_cells.driver.law_plot` | gain against `vctrl` of the committed schematic and of the first interface, at three corners and at three supplies, into `doc/gain_law.png` and `doc/gain_law.csv` (about 5 min, outside CI) |
 | `python -m aloft_cells.analysis.gain_law` | gain at the middle of the control law by hand, from the quad's steering curve, against the `gain_law` bench (about 2 min, outside CI) |
 | `python -m aloft_cells.analysis.input_capacitance` | input capacitance of `vga_driver` by hand from the operating point of one input unit |
