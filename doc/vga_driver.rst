@@ -1033,44 +1033,55 @@ on the same rows; section 12.7 lists how they were closed.
 12.6 Extraction and run time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Magic's R+C extraction carries resistance on the emitter and tail nets:
-11 wiring resistors on ``e1p`` and on ``e1n``, 135 on ``t1``, 26 on ``e2p``
-and on ``e2n`` and 208 on ``mid``. It also holds 2235 resistors on ``vss``
-(up to 2e14 Ω) and leaves 83 rppd bodies on floating nodes. On that netlist
-every operating point needs gmin stepping: one operating point of the two
-driver copies of ``ac`` took 27 s on an idle core, and ``signoff run`` of the
-whole specification on it took 24 min of wall time and 148 CPU-minutes, with
-12 of the 40 ``gain_control`` samples and ``gain_law`` at ``slow_hot`` losing
-the operating point. The driver's share of CI is 17 minutes on 8 cores, so
-the whole specification runs on the C extraction, where 1 TΩ from every node
-to ground (``rshunt``) lets dynamic gmin stepping finish, and the rows that
-resistance moves run on the R+C netlist without samples.
+Magic's R+C extraction carries resistance where a net reaches a resistor or
+a MOS device (``e1``, ``t1``, ``e2``, ``mid``, the loads' ends) and none on
+nets that reach only HBTs (section 12.8). On the R+C netlist every operating
+point needs gmin stepping, and the whole specification on it took 24 min of
+wall time and 148 CPU-minutes in the first layout's trial, with 12 of the 40
+``gain_control`` samples losing the operating point. The whole specification
+therefore runs on the C extraction, and the rows that resistance moves run
+on the R+C netlist in ``signoff/driver_rc.toml`` at the three corners and at
+the ``passive_slow`` crossing, without samples. Both set 1 TΩ from every node
+to ground (``rshunt``), so that dynamic gmin stepping finishes, and a gmin
+factor of 3 (``gminfactor``), so that true gmin stepping, where it is still
+needed, takes seconds. KLU is not used: it found the R+C matrix singular at
+``slow_hot`` once RE1's tracks carried plates.
 
-The time of one run of each bench on the extracted layout at ``tt`` is listed
-below, from the CI run of the committed layout, in which the driver's run
-shared the 8 cores with the tests and the other configurations (R+C with
-KLU, as ``driver_rc.toml`` sets it).
+The times of one run of each bench on the extracted layout at ``tt`` are
+listed below, from the CI run of ``12b4302`` on a clean clone, in which the
+driver's run shared the 8 cores with the tests, the other configurations
+and a 300-sample Monte Carlo run on 3 further cores, so they are about
+twice those of a quiet machine.
 
 ================  ======================  ======================
 Bench             C extraction            R+C extraction
 ================  ======================  ======================
-``ac``            23 s                    52 s
-``gain_control``  29 s a sample           not run
-``gain_law``      318 s                   not run
-``offset``        32 s a sample           102 s
-``dc``            6 s                     not run
-``vce``           197 s                   not run
-``compression``   231 s                   not run
-``noise``         10 s                    not run
-``psrr``          33 s a sample           not run
+``ac``            68 s                    354 s
+``gain_control``  77 s a sample           not run
+``gain_law``      557 s                   not run
+``offset``        22 s a sample           156 s
+``dc``            11 s                    not run
+``vce``           223 s                   not run
+``compression``   531 s                   not run
+``noise``         15 s                    not run
+``psrr``          42 s a sample           not run
+``thermal``       8 s                     not run
+``cell_wiring``   not run                 340 s
 ================  ======================  ======================
 
-Every operating point of ``gain_law`` starts afresh, so its 25 control
-steps cost 25 operating points at each corner. In a fault copy ``signoff``
-runs a row's corners and samples one after another, so the supply steps
-that the ``gate_to_ground`` fault needs are a bench of their own
-(``gain_supply``). The CI run with ``gain_law`` still holding them took
-25 min 4 s on a clean clone, of which the driver's run took 23 min 56 s.
+That CI run finished green in 37 min 10 s of wall time with 144 minutes of
+CPU time, against 25 minutes on 8 cores; the driver's run took 36 min (spec
+1528 s, faults 630 s, of which the half-emitter copy's offset at
+``fast_cold`` took most). With ``gminfactor`` = 3 that offset sweep, which
+fell back to true gmin stepping at its first point and two more, took 39 s
+against 268 s (scratch runs of the copy's deck on one core). The offset
+bench sweeps in one triangle at 2 mV steps, so a sample solves one operating
+point from the start values (41 s to 18 s for one sample's deck in scratch
+runs on one core). Every operating point of
+``gain_law`` starts afresh, so its 25 control steps cost 25 operating points
+at each corner. In a fault copy ``signoff`` runs a row's corners and samples
+one after another, so the supply steps that the ``gate_to_ground`` fault
+needs are a bench of their own (``gain_supply``).
 
 The ``vce`` transient was shortened from 12 ns at 10 ps to 8 ns at 20 ps, with
 both ``vctrl`` steps kept, and ``compression`` from four periods at 5 ps to

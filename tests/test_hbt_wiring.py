@@ -326,9 +326,14 @@ def driver_cells(tmp_path_factory):
     return folder
 
 
-def test_stage2_emitter_against_its_vias(driver_cells):
+@pytest.fixture(scope="module")
+def pin_report(driver_cells):
+    return hbt_wiring.driver_report(driver_cells, "pin")
+
+
+def test_stage2_emitter_against_its_vias(pin_report):
     """Stage 2's emitter holds at least its vias: one Via2 and one Via3 cut a unit, then 2 + 2 cuts at the trunk."""
-    report = hbt_wiring.driver_report(driver_cells, "pin")
+    report = pin_report
     for rules, cut in (("lef", 20.0), ("magic", 9.0)):
         found = report["xstage2"][rules]
         floor = 2 * cut / 6 + 2 * cut / 2
@@ -338,8 +343,8 @@ def test_stage2_emitter_against_its_vias(driver_cells):
     assert pair.entry("e1", "1").ohm == pytest.approx(pair.entry("e2", "2").ohm, abs=1e-3)
 
 
-def test_driver_report_prints_every_side(driver_cells):
-    report = hbt_wiring.driver_report(driver_cells, "pin")
+def test_driver_report_prints_every_side(pin_report):
+    report = pin_report
     text = "\n".join(hbt_wiring.lines(report))
     values = dict(re.findall(r"^(\w+)\s+= (\S+)$", text, re.M))
     for name in ("xin_e1_ohm", "xin_e2_magic_ohm", "xin_e_difference_mohm", "xquad_bl_p_ohm", "xquad_bl_n_ohm",
