@@ -425,8 +425,11 @@ Corner         Budget σ   Monte Carlo σ      Target σ
 
 The Monte Carlo figures come from ``signoff run signoff/driver.toml`` on the
 schematic with seeds 1 to 40. Over 300 samples (``make mc``,
-``doc/monte_carlo.rst``) the sigma is 0.498 mV at ``tt`` and 0.708 mV at
-``slow_hot``, with means of 0.03 and 0.04 mV. The budget's largest terms at ``slow_hot`` are the input pair
+``doc/monte_carlo.rst``) the sigma of the schematic is 0.498 mV at ``tt`` and
+0.708 mV at ``slow_hot``, with means of 0.03 and 0.04 mV. On the C-extracted
+layout it is 0.567 and 0.814 mV, with means of −0.01 mV at both, so the
+layout is 0.06 mV over the ``slow_hot`` target while mean ± 3σ
+(−2.45 to +2.43 mV) holds the ±3 mV row. The budget's largest terms at ``slow_hot`` are the input pair
 (0.55 mV) and stage 2 over the stage-1 gain of 5.78 (0.47 mV).
 
 The sizes were set against this budget and the bandwidth together

@@ -73,7 +73,7 @@ The Makefile targets are listed below.
 | `python -m aloft_cells.analysis.balance NETLIST` | each internal node of `vga_driver` against its node budget, and the capacitance and wiring-resistance difference of each differential pair (3 % limit, reported only), from the R+C extracted netlist; `benches/balance.py` prints the same as a signoff bench |
 | `python3 benches/layout_checks.py density` and `... paths` | current density of the driver's top-level wiring against the technology LEF at each port's largest DC current plus 10 %, and the resistance of the two sides of each emitter, degeneration, tail and load path (signoff benches of `signoff/driver.toml`) |
 | `python -m aloft_cells.analysis.sidewall` | coupling of `a2` to `b2` in the load pair by hand from the drawn metal and Magic's rules of the kit, against the extracted netlist (run by pytest) |
-| `make mc` | every row with samples at 300 seeds, with its 40-seed figure beside it, into `doc/monte_carlo.rst` and two offset histograms (about 20 min, outside CI) |
+| `make mc` | every row with samples at 300 seeds, with its 40-seed figure beside it, the driver's on its C-extracted layout and its schematic, into `doc/monte_carlo.rst` and two offset histograms (2 h 19 min with `--jobs 3` on a shared machine, 1 h 51 min of it the extracted driver; outside CI) |
 | `python -m aloft_cells.analysis.crossings --jobs 3` | the driver's benches at the four corner crossings on its C-extracted layout and its schematic, its `ac` bench on the R+C extraction, and the primitives' `mirror` and `pair` benches, into `doc/corner_crossings.rst` (about 15 min, outside CI; `--reuse` reads the last runs again) |
 | `python -m aloft_cells.driver.law_plot` | gain against `vctrl` of the committed schematic and of the first interface, at three corners and at three supplies, into `doc/gain_law.png` and `doc/gain_law.csv` (about 5 min, outside CI) |
 | `python -m aloft_cells.analysis.gain_law` | gain at the middle of the control law by hand, from the quad's steering curve, against the `gain_law` bench (about 2 min, outside CI) |
