@@ -75,7 +75,7 @@ The Makefile targets are listed below.
 | `python -m aloft_cells.analysis.hbt_wiring` | resistance of the wiring inside the input pair, the quad and stage 2, from each side's units (an equal share of the side's current each) to each port's pin, with the technology LEF's and Magic's sheet and cut values; `--reference driver` takes it to where the driver's wiring lands on the cell instead, and `--reference label` on through that wiring to the net's label, the node on which Magic's R+C netlist hangs the units (under a minute) |
 | `python3 benches/cell_wiring.py` | the ac and offset decks on the R+C netlist with each side's units of those cells tied to their net through that resistance (`--reference label`, LEF values), as a signoff command bench at each corner (about 4 min a corner) |
 | `python -m aloft_cells.analysis.sidewall` | coupling of `a2` to `b2` in the load pair by hand from the drawn metal and Magic's rules of the kit, against the extracted netlist (run by pytest) |
-| `make mc` | every row with samples at 300 seeds, with its 40-seed figure beside it, into `doc/monte_carlo.rst` and two offset histograms (about 20 min, outside CI) |
+| `make mc` | every row with samples at 300 seeds, with its 40-seed figure beside it, the driver's on its C-extracted layout and its schematic, into `doc/monte_carlo.rst` and two offset histograms (2 h 19 min with `--jobs 3` on a shared machine, 1 h 51 min of it the extracted driver; outside CI) |
 | `python -m aloft_cells.analysis.crossings --jobs 3` | the driver's benches at the four corner crossings on its C-extracted layout and its schematic, its `ac` bench on the R+C extraction, and the primitives' `mirror` and `pair` benches, into `doc/corner_crossings.rst` (about 15 min, outside CI; `--reuse` reads the last runs again) |
 | `python -m aloft_cells.driver.law_plot` | gain against `vctrl` of the committed schematic and of the first interface, at three corners and at three supplies, into `doc/gain_law.png` and `doc/gain_law.csv` (about 5 min, outside CI) |
 | `python -m aloft_cells.analysis.gain_law` | gain at the middle of the control law by hand, from the quad's steering curve, against the `gain_law` bench (about 2 min, outside CI) |
