@@ -301,7 +301,8 @@ sections 12.5 and 12.7.
    * - 3
      - ``offset`` and ``offset_hot`` in 40 samples; ``make mc`` at 300
        samples on the extracted layout (``doc/monte_carlo.rst``)
-     - held, −1.80 and −2.57 mV (mean ± 3σ)
+     - held, −1.80 and −2.57 mV (mean ± 3σ of 40); σ 0.567 and 0.814 mV
+       over 300 samples
    * - 4
      - ``bandwidth`` on the C extraction, ``bandwidth_rc`` on the R+C
        extraction and ``bandwidth_cells`` with the HBT cells' wiring added;
@@ -334,7 +335,8 @@ sections 12.5 and 12.7.
      - held; the 40-sample entry is listed (``todo:fault:half_emitter_offset``)
    * - 11
      - ``offset_hot`` in 40 samples; ``make mc`` at ``slow_hot``
-     - held, −2.57 mV
+     - held, −2.57 mV; the 300-sample σ of 0.814 mV is over the 0.75 mV
+       target of the offset budget
    * - 12
      - ``supply_current`` with the single ``hvnmos_mirror_bank`` as drawn
      - held
