@@ -425,9 +425,7 @@ class Top:
             span = (ty2 - 9.75, ty2) if sign > 0 else (ty1, ty1 + 9.75)
             bar = (y1 + y2) / 2
             self.box(4, column[0], min(bar, span[0]), column[1], max(bar, span[1]), net)
-            reaches = {name: self.port("xre2", name)[1][2] + 0.6 - column[0] for name in ("a1", "b1")}
-            height = 9.75 * reaches[track] / min(reaches.values())
-            run = (span[1] - height, span[1]) if sign > 0 else (span[0], span[0] + height)
+            run = runs[net]
             self.box(4, column[0], run[0], tx2 + 0.6, run[1], net)
             self.land("xre2", track, 0, 0, net, "tail2", *span)
             # a Metal4 plate along the rest of the track, short of the other side's run across it
