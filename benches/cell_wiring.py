@@ -12,6 +12,7 @@
 
 import argparse
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -30,12 +31,63 @@ DECKS = {"ac": ("gain_db", "bw_ghz", "peaking_db"), "offset": ("vos_mv",)}
 TIMEOUT = 1200      # s for each deck; the slow_hot sweeps take the longest
 
 
+ASSIGNMENT = re.compile(r"\s*(\w+)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s{}'=]+)\s*")
+PARAM = re.compile(r"(?i)\s*\.param\s")
+
+
+def assignments(line):
+    """[(name, value)] of a .param line, or None where it does not read as assignments alone."""
+    words = line.split(None, 1)
+    text, found, position = (words[1] if len(words) > 1 else "").split(";")[0].rstrip(), [], 0
+    while position < len(text):
+        match = ASSIGNMENT.match(text, position)
+        if not match:
+            return None
+        found.append((match[1].lower(), match[2]))
+        position = match.end()
+    return found
+
+
 def deck(path, header, netlist):
-    """The deck as signoff runs it: its title, the corner's header, the netlist, then the rest of the deck."""
+    """The deck as signoff runs it: its title, the corner's header, the netlist, then the rest of the deck.
+
+    A parameter that the header sets is taken out of the deck's own .param
+    lines, where it would win as the later one, and a deck that sets one
+    in a way that cannot be taken out is refused.
+    """
     lines = path.read_text().splitlines()
     if not lines:
         raise spice.SimulationError(f"{path} is empty")
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *lines[1:]]) + "\n"
+    given = set()
+    for line in header.read_text().splitlines():
+        if PARAM.match(line):
+            pairs = assignments(line)
+            if not pairs:
+                raise spice.SimulationError(f"{header}: unreadable '{line.strip()}'")
+            given.update(name for name, _ in pairs)
+
+    # a .param line is read with its continuations
+    joined = []
+    for line in lines[1:]:
+        if line.lstrip().startswith("+") and joined and PARAM.match(joined[-1]):
+            joined[-1] += " " + line.lstrip()[1:]
+        else:
+            joined.append(line)
+
+    body = []
+    for line in joined:
+        named = set(re.findall(r"\w+", line.lower())) & given
+        if PARAM.match(line):
+            pairs = assignments(line)
+            if pairs is None and named:
+                raise spice.SimulationError(f"{path}: '{line.strip()}' may set a parameter of the run and cannot be read")
+            if pairs is not None:
+                kept = [f"{name}={value}" for name, value in pairs if name not in given]
+                line = f".param {' '.join(kept)}" if kept else ""
+        elif re.match(r"(?i)\s*alterparam\s", line) and named:
+            raise spice.SimulationError(f"{path}: '{line.strip()}' changes a parameter of the run")
+        body.append(line)
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n"
 
 
 def main(argv):

@@ -113,7 +113,8 @@ fix are listed below, most serious first.
      - low
      - None; the load is the specification's.
      - ``compression`` bench (stretch row ``output_p1db``, missed at
-       ``fast_cold`` and listed in ``signoff/pending``).
+       ``fast_cold`` with 386.8 mVpp on the C-extracted layout and listed
+       in ``signoff/pending``).
 
 2. Cases of the second round
 ----------------------------
@@ -324,7 +325,8 @@ sections 12.5 and 12.7.
      - held, 11 of 11 cells match
    * - 8
      - stretch row ``output_p1db``
-     - stretch miss, 272 mVpp at ``fast_cold``
+     - stretch miss, 386.8 mVpp at ``fast_cold``; 402.3 at ``tt`` and
+       414.1 at ``slow_hot`` hold
    * - 9
      - ``offset`` rows in samples with the quad as drawn; the primitive row
        ``quad_mismatch_hot``

@@ -569,14 +569,17 @@ Row                      Limit            Result on the schematic
 
 The stretch rows are measured and printed and gate nothing. Their results on
 the schematic (``signoff run signoff/driver.toml``, 40 samples for
-``psrr_mismatch``) are listed below.
+``psrr_mismatch``) are listed below, except ``output_p1db``, which is given
+on the C-extracted layout (``signoff sim signoff/driver.toml compression``
+at the three corners, layout of ``d9918b5``).
 
 =======================  ===============  ======================================
 Row                      Limit            Result on the schematic
 =======================  ===============  ======================================
-``output_p1db``          ≥ 400 mVpp       324 mVpp at ``tt``, 423 at
-                                          ``slow_hot``, 272 at ``fast_cold``;
-                                          missed at ``tt`` and ``fast_cold``
+``output_p1db``          ≥ 400 mVpp       402.3 mVpp at ``tt``, 414.1 at
+                                          ``slow_hot``, 386.8 at
+                                          ``fast_cold`` on the C-extracted
+                                          layout; missed at ``fast_cold``
 ``input_noise``          ≤ 2 nV/√Hz       0.74, 0.99 and 0.58 nV/√Hz
 ``psrr``                 ≥ 40 dB          254 to 270 dB, which means nothing
                                           without mismatch
@@ -591,19 +594,23 @@ Row                      Limit            Result on the schematic
                                           (section 3)
 =======================  ===============  ======================================
 
-The compression bench steps the input from 5 to 200 mV on each input and takes
-the fundamental of the differential output at 1 GHz. Its smallest step gives
-17.41 dB at ``tt``, against the ``ac`` bench's 17.46 dB at 100 MHz.
-Fully switched, stage 2 puts I2 (RC2 ∥ 50 Ω) = 6.36 mA × 35.3 Ω = 0.224 V
-across the outputs, whose square wave has a fundamental of 4/π times that,
-572 mVpp (6.36 mA is the stage-2 tail of the budget at ``tt``). The largest
-step gives 589 mVpp, 3 % above. The 1 dB point is bounded by the floating
-load and RC2, and below that by stage 1, whose 4 Ω of degeneration lets it
-compress first. With 6 stage-2 units and RC1 = 150 Ω the schematic gives
-422, 351 and 324 mVpp at ``tt`` for RE1 = 12, 8 and 4 Ω (``signoff sim
-signoff/driver.toml compression`` on scratch copies of the schematic), so the
-row, met at ``tt`` before, now misses there as well as at ``fast_cold``. The
-degeneration was lowered for the offset at ``slow_hot`` (section 5).
+The compression bench takes the fundamental of the differential output at
+1 GHz at input steps of 1, 10, 20, 30, 50, 100 and 200 mV on each side, then
+halves four times the interval that ends at the first step past 1 dB of
+compression, and interpolates the 1 dB point between the last two points
+that bracket it (0.625 mV apart at every corner). The 1 mV step is the
+small-signal reference, 17.49 dB at ``tt`` against the ``ac`` bench's
+17.46 dB at 100 MHz on the same layout. On tanh curves whose 1 dB point is
+known the bench lands within 0.8 % of it (``tests/test_compression.py``). At
+``fast_cold`` a scratch copy of the deck with 0.5 mV steps from 10 to 16 mV
+gives 386.95 mVpp against the bench's 386.83 mVpp. Fully switched, stage 2
+puts I2 (RC2 ∥ 50 Ω) = 6.36 mA × 35.3 Ω = 0.224 V across the outputs, whose
+square wave has a fundamental of 4/π times that, 572 mVpp (6.36 mA is the
+stage-2 tail of the budget at ``tt``). The 200 mV step gives 594 mVpp at
+``tt``, 4 % above. The 1 dB point is bounded by the floating load and RC2,
+and below that by stage 1, whose 4 Ω of degeneration lets it compress
+first. The degeneration was lowered for the offset at ``slow_hot``
+(section 5).
 
 The noise bench refers the differential output noise at 1 GHz to the input.
 By hand, with the model card's base and emitter resistance of an ``Nx`` = 1
@@ -647,8 +654,10 @@ Bench               Does
                     the output is interpolated
 ``dc``              supply current plus ``iref`` at ``vctrl`` = 0 and 1.2 V,
                     and the larger current into ``vctrl``
-``compression``     fundamental of the output at 1 GHz over nine input
-                    steps, 4 ns each; the 1 dB point is interpolated
+``compression``     fundamental of the output at 1 GHz over seven input
+                    steps and four halvings about the first step past
+                    1 dB, three periods each; the 1 dB point is
+                    interpolated
 ``noise``           output noise at 1 GHz referred to the input
 ``psrr``            differential gain over the gain from ``vdd`` at 100 MHz
 ``vce``             ``benches/vce.py`` reads the netlist under test, finds every
