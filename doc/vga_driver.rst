@@ -39,7 +39,8 @@ Port       Direction  Description
 ``vctrl``  input      gain control, 0 to 1.2 V, maximum gain at 1.2 V;
                       sinks up to 33 µA (section 3)
 ``iref``   input      100 µA sourced into the pin, which sits near 1.1 V;
-                      70 to 109 µA holds the rows named below
+                      70 to 109 µA holds the rows named below on the
+                      schematic
 ``vdd``    supply     3.3 V ± 10 %
 ``vss``    supply     ground and substrate
 =========  =========  ====================================================
@@ -55,7 +56,12 @@ the high edge by ``supply_current`` at ``fast_cold`` (11.96 mA at 109 µA,
 12.06 mA at 110 µA). The steering at maximum gain falls as the reference
 rises and reaches the +204 mV bound at ``slow_hot`` near 115 µA (a run of the
 sizes before section 4, whose interface is unchanged), and the steering at
-minimum gain stays below −150 mV at every corner from 70 µA up.
+minimum gain stays below −150 mV at every corner from 70 µA up. On the
+extracted layout with the HBT cells' wiring added (the ``cell_wiring`` bench
+of ``signoff/driver_rc.toml``), ``gain_max`` at ``slow_hot`` falls below
+12 dB at 70 µA (11.74 dB, ``signoff sim signoff/driver_rc.toml cell_wiring
+--corner slow_hot --at iref=70u``), so the low edge of the range lies higher
+there.
 
 2. Circuit
 ----------
