@@ -607,11 +607,11 @@ compression, and interpolates the 1 dB point between the last two points
 that bracket it (0.625 mV apart at every corner). The 1 mV step is the
 small-signal reference, 17.49 dB at ``tt`` against the ``ac`` bench's
 17.46 dB at 100 MHz on the same layout (``signoff sim signoff/driver.toml ac
---corner tt``). On the six tanh curves of
-``tests/test_compression.py``, whose 1 dB points are known, the bench lands
-within 0.77 % of each, and the test holds it to 1 %. At
-``fast_cold`` a scratch copy of the deck with 0.5 mV steps from 10 to 16 mV
-gives 386.95 mVpp against the bench's 386.83 mVpp. Fully switched, stage 2
+--corner tt``). On the six tanh curves of ``tests/test_compression.py``,
+whose 1 dB points are known, the bench lands within 0.77 % of each, and the
+test holds it to 1 %. At ``fast_cold`` a scratch copy of the deck with
+0.5 mV steps from 10 to 16 mV gives 386.95 mVpp against the bench's
+386.83 mVpp. Fully switched, stage 2
 puts I2 (RC2 ∥ 50 Ω) = 6.36 mA × 35.3 Ω = 0.224 V across the outputs, whose
 square wave has a fundamental of 4/π times that, 572 mVpp (6.36 mA is the
 stage-2 tail of the budget at ``tt``). The 200 mV step gives 594 mVpp at
