@@ -15,7 +15,7 @@ SOURCES     = $(shell find aloft_cells -name '*.py')
 CELLS       = $(shell $(PYTHON) -c 'from aloft_cells.library import CELLS; print(*CELLS)')
 MATCHED     = $(shell $(PYTHON) -c 'from aloft_cells.library import MATCHED; print(*MATCHED)')
 
-.PHONY: layout driver-cells driver-layout netlists schematics kit-netlist test check-rings lvs-kit signoff characterise ft-study budgets trials \
+.PHONY: layout driver-cells driver-layout netlists schematics kit-netlist test check-rings check-wide-space lvs-kit signoff characterise ft-study budgets trials \
         trials-extracted coupling mc clean
 
 # ------------------------------------------------------------------
@@ -67,6 +67,10 @@ test:
 
 check-rings: layout
 	$(PYTHON) -m aloft_cells.rules.ring_and_dummy $(MATCHED:%=$(GDS)/%.gds) $(GDS)/vga_driver.gds
+
+# TM2.bR, which the kit's deck does not report for a line that is wide over its whole width
+check-wide-space: layout
+	$(PYTHON) -m aloft_cells.rules.wide_space $(GDS)/vga_driver.gds
 
 lvs-kit: layout kit-netlist
 	$(PYTHON) -m aloft_cells.lvs_kit $(CELLS) vga_driver --cell-schematic vga_driver=$(KIT_NETLIST)

@@ -902,6 +902,25 @@ substrate tie, and the deck extracts the substrate of each cell apart, so
 that netlist puts the output load's body on a net of its own. The deck
 matches the driver against it, in about 13 s.
 
+The kit's deck runs TM2.bR, 5 µm of TopMetal2 beside a line wider than 5 µm
+over a parallel run of more than 50 µm, as the separation between TopMetal2
+and its wide part with shielding on. A line that is wide over its whole
+width has its own edge on the wide part's edge, which shields it, so the
+deck reports no such line: two 6 µm lines 4.22 µm apart over 95 µm
+(``tests/cases/wide_space/apart.json``) pass the deck's TopMetal2 table
+(``run_drc.py --table=topmetal2``, run on 2026-12-24). ``python -m
+aloft_cells.rules.wide_space`` (``make check-wide-space``, a step of CI)
+takes the same wide part and projection limit with shielding off, which
+also reports a notch between two wide straps of one polygon. In the driver,
+``xcg``'s n-ring strap runs up to the ``vdd`` rail on TopMetal2 beside the
+dividers' 6 µm ``vdd`` feed over 95 µm; it is 5 µm wide and 5.22 µm from
+the feed, and the check passes. ``tests/faults/wide_strap.patch`` draws the
+strap 6 µm wide, 4.22 µm from the feed, and ``tests/test_wide_space.py``
+builds a patched copy and finds that gap. The deck builds M1.e, M1.f, Mn.e
+and Mn.f in the same way; a run of this check's construction with those
+rules' values on every GDS of ``make layout`` (on 2026-12-24, not
+committed) found no case, and the own check covers TM2.bR alone.
+
 The project's own layout checks run as benches of ``signoff/driver.toml`` and
 are listed below with their figures on the committed layout.
 

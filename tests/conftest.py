@@ -22,10 +22,10 @@ PAIRS = [(2, 1), (4, 1), (4, 2), (8, 1), (8, 2), (8, 4), (48, 1), (48, 2), (48, 
 QUADS = [1, 4, 10]
 
 
-def klayout_run(definition):
-    """Run the build entry under klayout -zz with one -rd definition; returns the finished process."""
+def klayout_run(definition, root=ROOT):
+    """Run the build entry of the project at root under klayout -zz with one -rd definition; returns the finished process."""
     environment = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")))
-    return subprocess.run(["klayout", "-zz", "-r", str(ROOT / "aloft_cells" / "build.py"), "-rd", definition],
+    return subprocess.run(["klayout", "-zz", "-r", str(Path(root) / "aloft_cells" / "build.py"), "-rd", definition],
                           capture_output=True, text=True, env=environment, timeout=600)
 
 

@@ -716,9 +716,13 @@ class Top:
             last = k == sum(self.s.divider_legs) - 1
             plan.append((f"xdiv{k + 1}", "p", "bottom", x - 1.5 if last else x - 8.0, x + 2.5 if last else x - 2.0, "down", None))
             plan.append((f"xdiv{k + 1}", "n", "bottom", x + 4.5 if last else x + 2.0, x + 8.4 if last else x + 8.0, "down", None))
+        # xcg's n-ring strap runs up beside the dividers' 6 um vdd feed for
+        # 95 um; at 5 um wide it keeps the 5 um of space that TopMetal2 needs
+        # beside a line wider than 5 um over a run of more than 50 um.
+        reach = {("xcg", "n"): 6.0}
         for instance, kind, side, start, stop, to, branch in plan:
             net = "vss" if kind == "p" else "vdd"
-            found = self.tie(instance, kind, side, start, stop, branch)
+            found = self.tie(instance, kind, side, start, stop, branch, reach.get((instance, kind), 7.0))
             self.strap(found, net, to)
         self.bridge("xstage2", "xre2", 144.0, 146.0, 148.0, 150.0)
 

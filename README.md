@@ -27,7 +27,7 @@ The project needs the tools below on `PATH`, and the IHP SG13G2 kit under `$PDK_
 
 | Tool | Use |
 |---|---|
-| KLayout with its Python module | generators (`klayout -zz`), ring and centroid rules, the kit's DRC and LVS decks |
+| KLayout with its Python module | generators (`klayout -zz`), ring, centroid and TopMetal2 wide-line rules, the kit's DRC and LVS decks |
 | Magic, Netgen, ngspice | used by `signoff` |
 | `signoff` | the project's sign-off command |
 | Python 3.11 with `klayout`, `pytest` | tests |
@@ -58,6 +58,7 @@ The Makefile targets are listed below.
 | `make netlists` | extracts every cell of `signoff/primitives.toml`, `signoff/driver_cells.toml` and `signoff/driver.toml` (the driver with R+C) with `signoff extract` into `build/extracted/` |
 | `make test` | runs pytest |
 | `make check-rings` | the guard-ring and end-dummy rule on every cell with a matched group, and on every primitive placed in the driver, each in its own frame |
+| `make check-wide-space` | the kit's TM2.bR (5 µm of TopMetal2 beside a line wider than 5 µm over a parallel run of more than 50 µm) on the driver, which the kit's deck does not report for a line that is wide over its whole width (section 12.3 of the design sheet) |
 | `make kit-netlist` | writes `build/lvs-kit/vga_driver.spice`, the driver's schematic with each primitive's dummies and its `ptap1` and `ntap1` area and perimeter from its generator's plan, for the kit's deck only |
 | `make lvs-kit` | the kit's KLayout LVS deck on every cell, and on the driver against the netlist of `make kit-netlist` |
 | `make signoff` | `signoff run` on `signoff/primitives.toml`, `signoff/driver_cells.toml`, `signoff/driver.toml` (every row on the C-extracted layout) and `signoff/driver_rc.toml` (the rows that wire resistance moves, on the R+C-extracted layout, and again with the HBT cells' own wiring added by `benches/cell_wiring.py`); `driver_cells.toml` and `driver_rc.toml` run under the names `driver-cells` and `driver-rc`, as variants of the driver |
