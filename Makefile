@@ -4,6 +4,10 @@
 
 PYTHON  ?= $(if $(wildcard build/venv/bin/python),build/venv/bin/python,$(PYTHON_EXE))
 KLAYOUT ?= klayout
+# The kit's PCell library writes each module it preprocesses to the temporary
+# folder under a fixed name and removes it once loaded, so every klayout -zz
+# run gets a temporary folder of its own under build/tmp.
+ZZ       = mkdir -p build/tmp && TMPDIR=$$(mktemp -d $(CURDIR)/build/tmp/klayout-XXXXXX) $(KLAYOUT) -zz
 SIGNOFF ?= signoff
 
 export KLAYOUT_PATH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -26,7 +30,7 @@ layout: $(GDS)/.built driver-cells driver-layout
 
 $(GDS)/.built: $(SOURCES)
 	@mkdir -p $(GDS)
-	$(KLAYOUT) -zz -r aloft_cells/build.py -rd library=$(GDS)
+	$(ZZ) -r aloft_cells/build.py -rd library=$(GDS)
 	@touch $@
 
 # the primitives at the sizes of vga_driver, named as its subcircuits
@@ -42,7 +46,7 @@ driver-layout: $(GDS)/vga_driver.gds
 
 $(GDS)/vga_driver.gds: $(SOURCES)
 	@mkdir -p $(GDS)
-	$(KLAYOUT) -zz -r aloft_cells/build.py -rd driver=$@
+	$(ZZ) -r aloft_cells/build.py -rd driver=$@
 
 netlists: layout
 	$(SIGNOFF) extract signoff/primitives.toml

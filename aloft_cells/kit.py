@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------
 
 import os
+import subprocess
+import tempfile
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -31,6 +33,20 @@ def kit_path(*parts):
 
 def klayout_path():
     return kit_path("libs.tech", "klayout")
+
+
+def klayout_zz(arguments, klayout="klayout", **options):
+    """Run 'klayout -zz' with the kit's PCell library and a temporary folder of its own; returns the finished process.
+
+    The library writes each PCell module it preprocesses to the temporary
+    folder under a fixed name and removes it once loaded, so two runs that
+    share one folder can remove the file under each other.
+    """
+    environment = dict(options.pop("env", None) or os.environ)
+    environment.setdefault("KLAYOUT_PATH", str(klayout_path()))
+    with tempfile.TemporaryDirectory(prefix="klayout-") as folder:
+        environment["TMPDIR"] = folder
+        return subprocess.run([klayout, "-zz", *map(str, arguments)], env=environment, **options)
 
 
 def check_kit(name):

@@ -4,7 +4,6 @@
 
 import json
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,6 +13,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
+
+from aloft_cells import kit  # noqa: E402
 
 # pair variants built once for the geometry tests: (units, rows)
 PAIRS = [(2, 1), (4, 1), (4, 2), (8, 1), (8, 2), (8, 4), (48, 1), (48, 2), (48, 12)]
@@ -25,7 +26,7 @@ QUADS = [1, 4, 10]
 def klayout_run(definition, root=ROOT):
     """Run the build entry of the project at root under klayout -zz with one -rd definition; returns the finished process."""
     environment = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")))
-    return subprocess.run(["klayout", "-zz", "-r", str(Path(root) / "aloft_cells" / "build.py"), "-rd", definition],
+    return kit.klayout_zz(["-r", Path(root) / "aloft_cells" / "build.py", "-rd", definition],
                           capture_output=True, text=True, env=environment, timeout=600)
 
 

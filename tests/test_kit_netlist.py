@@ -4,9 +4,7 @@
 
 import dataclasses
 import json
-import os
 import re
-import subprocess
 
 import klayout.db as db
 import pytest
@@ -93,9 +91,8 @@ def hand_written(name):
 
 def test_plans_state_the_library_schematics(tmp_path):
     out = tmp_path / "statements.json"
-    environment = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path()))
-    done = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "tests" / "kit_statements.py"), "-rd", f"out={out}"],
-                          capture_output=True, text=True, env=environment, timeout=600)
+    done = kit.klayout_zz(["-r", ROOT / "tests" / "kit_statements.py", "-rd", f"out={out}"],
+                          capture_output=True, text=True, timeout=600)
     assert done.returncode == 0, done.stdout + done.stderr
     found = json.loads(out.read_text())
     assert sorted(found) == ["cmim_array", "hbt_pair_abba", "hbt_steering_quad", "hvnmos_cg_pair", "hvnmos_mirror_bank",
@@ -135,7 +132,7 @@ def test_command_fails_on_garbled_sizes_and_leaves_no_netlist(monkeypatch, tmp_p
     stale = tmp_path / "vga_driver.spice"
     stale.write_text("* an older netlist\n")
     monkeypatch.setattr(kit_netlist, "SIZES", GARBLED_LOAD)
-    monkeypatch.setattr(kit_netlist.subprocess, "run", refuse)
+    monkeypatch.setattr(kit, "klayout_zz", refuse)
     assert kit_netlist.main(["--output", str(stale)]) == 1
     assert not stale.exists()
     assert "xrc1" in capsys.readouterr().err

@@ -11,6 +11,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from aloft_cells import kit
 from aloft_cells.driver import picture
 from aloft_cells.driver.schematic import OUTPUT as SCHEMATIC
 from aloft_cells.driver.schematic import ROOT
@@ -45,7 +46,7 @@ def fails(capsys, *argv):
 def gds(tmp_path_factory):
     path = tmp_path_factory.mktemp("driver") / "vga_driver.gds"
     environment = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")))
-    done = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "aloft_cells" / "build.py"), "-rd", f"driver={path}"],
+    done = kit.klayout_zz(["-r", ROOT / "aloft_cells" / "build.py", "-rd", f"driver={path}"],
                           capture_output=True, text=True, env=environment, timeout=600)
     assert done.returncode == 0, done.stdout + done.stderr
     return path

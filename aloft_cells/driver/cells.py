@@ -4,8 +4,6 @@
 
 import argparse
 import json
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -57,10 +55,8 @@ def jobs(folder=FOLDER, s: Sizes = SIZES):
 
 def build(folder=FOLDER, s: Sizes = SIZES, klayout="klayout"):
     """Write every driver-size cell with the KLayout build entry; returns the klayout exit code."""
-    environment = dict(os.environ)
-    environment.setdefault("KLAYOUT_PATH", str(kit.klayout_path()))
-    done = subprocess.run([klayout, "-zz", "-r", str(ROOT / "aloft_cells" / "build.py"),
-                           "-rd", f"jobs={json.dumps(jobs(folder, s))}"], cwd=ROOT, env=environment)
+    done = kit.klayout_zz(["-r", ROOT / "aloft_cells" / "build.py", "-rd", f"jobs={json.dumps(jobs(folder, s))}"],
+                          klayout=klayout, cwd=ROOT)
     return done.returncode
 
 

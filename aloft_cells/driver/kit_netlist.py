@@ -5,7 +5,6 @@
 import argparse
 import dataclasses
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -181,14 +180,12 @@ def main(argv=None):
     try:
         checked(SIZES)
         subcircuits(SIZES)
-        environment = dict(os.environ)
-        environment.setdefault("KLAYOUT_PATH", str(kit.klayout_path()))
+        kit.klayout_path()
     except (NetlistError, kit.KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    done = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "aloft_cells" / "build.py"), "-rd", f"kit_netlist={output}"],
-                          cwd=ROOT, env=environment)
+    done = kit.klayout_zz(["-r", ROOT / "aloft_cells" / "build.py", "-rd", f"kit_netlist={output}"], cwd=ROOT)
     if done.returncode or not output.is_file():
         print(f"error: no {args.output} written (klayout exit {done.returncode})", file=sys.stderr)
         return 1
