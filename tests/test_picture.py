@@ -2,19 +2,17 @@
 # test_picture.py   datasheet picture of the built vga_driver
 # ------------------------------------------------------------------
 
-import os
 import re
 import subprocess
 import sys
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from aloft_cells import kit
 from aloft_cells.driver import picture
 from aloft_cells.driver.schematic import OUTPUT as SCHEMATIC
 from aloft_cells.driver.schematic import ROOT
+from conftest import klayout_run
 
 LARGEST = 300 * 1024
 
@@ -45,9 +43,7 @@ def fails(capsys, *argv):
 @pytest.fixture(scope="module")
 def gds(tmp_path_factory):
     path = tmp_path_factory.mktemp("driver") / "vga_driver.gds"
-    environment = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")))
-    done = kit.klayout_zz(["-r", ROOT / "aloft_cells" / "build.py", "-rd", f"driver={path}"],
-                          capture_output=True, text=True, env=environment, timeout=600)
+    done = klayout_run(f"driver={path}")
     assert done.returncode == 0, done.stdout + done.stderr
     return path
 

@@ -33,20 +33,15 @@ def findings(cell):
     half = WIDTH_NM // 2
     wide = metal.sized(-half).sized(half) & metal
     pairs = metal.separation_check(wide, SPACE_NM, False, db.Metrics.Euclidian, None, RUN_NM + 1, None, False)
-    found = []
+    # The check sees a gap twice when both lines are wide, once from each
+    # side, as the same pair of edges; one line per gap, named by its centre.
+    gaps = {}
     for pair in pairs.each():
-        space = pair.distance()
-        run = min(pair.first.length(), pair.second.length())
-        found.append((pair.bbox().center(), space, run))
-    # The check sees each gap twice when both lines are wide, once from each
-    # side; one line per gap, named by its centre.
-    unique = {}
-    for centre, space, run in found:
-        key = (centre.x, centre.y)
-        unique[key] = (centre, space, max(run, unique.get(key, (None, 0, 0))[2]))
+        centre = pair.bbox().center()
+        gaps[(centre.x, centre.y)] = (centre, pair.distance(), min(pair.first.length(), pair.second.length()))
     return [f"TopMetal2 {space / 1000:.3f} um beside a line wider than {WIDTH_NM / 1000:g} um over {run / 1000:.3f} um "
             f"at ({centre.x / 1000:g}, {centre.y / 1000:g}); TM2.bR needs {SPACE_NM / 1000:g} um"
-            for centre, space, run in sorted(unique.values(), key=lambda item: (item[0].x, item[0].y))]
+            for centre, space, run in sorted(gaps.values(), key=lambda item: (item[0].x, item[0].y))]
 
 
 def check(path, name=None):
